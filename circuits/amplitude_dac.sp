@@ -37,7 +37,7 @@ xcascode4 vbp ibias switched4 vss sg13_lv_nmos w=4.8u l=0.5u ng=16 as=1.002p ad=
 xcascode5 vbp ibias switched5 vss sg13_lv_nmos w=9.6u l=0.5u ng=32 as=1.914p ad=1.824p ps=22.96u pd=21.76u  ; same density as the input cascode
 
 * Form the reference diode
-xreference vbp vbp vdd vdd sg13_lv_pmos w=32u l=0.3u ng=64 as=6.23p ad=6.08p ps=57.92u pd=56.32u    ; 64 units of 0.5/0.3, as drawn in the array
+xreference vbp vbp vdd vdd sg13_lv_pmos w=64u l=0.3u ng=128 as=12.4p ad=12.2p ps=115.6u pd=112.6u  ; 128 units of 0.5/0.3, so each array unit carries I_ref/128 (0.72 uA, 0.5 mA full scale)
 
 * Detect sleep or code 0
 * In sleep the pull-up holds idle at vdd, so the code PMOS stack sees no drain bias

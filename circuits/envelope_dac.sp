@@ -1,6 +1,6 @@
 * envelope_dac: symmetric segmented envelope DAC, one path
 
-.subckt envelope_dac vdd vss analog_awake vbp polarity bb_p bb_n
+.subckt envelope_dac vdd vss analog_awake vbp polarity out filtered bb_p bb_n
 + sel_out0 sel_dump0 sel_out1 sel_dump1 sel_out2 sel_dump2 sel_out3 sel_dump3 sel_out4 sel_dump4
 + sel_out5 sel_dump5 sel_out6 sel_dump6 sel_out7 sel_dump7 sel_out8 sel_dump8 sel_out9 sel_dump9
 + sel_out10 sel_dump10
@@ -30,8 +30,10 @@ xsegment8 vdd vss vbp out sel_out8 sel_dump8 use8_0 use8_1 use8_2 use8_3 use8_4 
 xsegment9 vdd vss vbp out sel_out9 sel_dump9 use9_0 use9_1 use9_2 use9_3 use9_4 use9_5 drop9_0 drop9_1 drop9_2 drop9_3 drop9_4 drop9_5 subdac
 xsegment10 vdd vss vbp out sel_out10 sel_dump10 use10_0 use10_1 use10_2 use10_3 use10_4 use10_5 drop10_0 drop10_1 drop10_2 drop10_3 drop10_4 drop10_5 subdac
 
-* carrier sign
-xpolarity vdd vss analog_awake polarity out bb_p bb_n polarity_switch
+* carrier sign, after the baseband filter
+* The filter sits between out and filtered, so the switch's source is the mixer input
+* near 0.15 V and keeps its gate drive at ss_1v08_m40c.
+xpolarity vdd vss analog_awake polarity filtered bb_p bb_n polarity_switch
 
 * wire estimates, output bus along the array
 cwire_out out vss 30f

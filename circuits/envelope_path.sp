@@ -20,7 +20,7 @@
 xreference vdd vss ibias analog_awake code0 code1 code2 code3 code4 code5 vbp amplitude_dac
 
 * envelope DAC
-xdac vdd vss analog_awake vbp polarity bb_p bb_n
+xdac vdd vss analog_awake vbp polarity dac_out filtered mix_p mix_n
 + sel_out0 sel_dump0 sel_out1 sel_dump1 sel_out2 sel_dump2 sel_out3 sel_dump3 sel_out4 sel_dump4
 + sel_out5 sel_dump5 sel_out6 sel_dump6 sel_out7 sel_dump7 sel_out8 sel_dump8 sel_out9 sel_dump9
 + sel_out10 sel_dump10
@@ -37,7 +37,7 @@ xdac vdd vss analog_awake vbp polarity bb_p bb_n
 + drop10_0 drop10_1 drop10_2 drop10_3 drop10_4 drop10_5
 + envelope_dac
 
-* shaping filter
-xfilter vss bb_p bb_n mix_p mix_n baseband_filter
+* shaping filter, between the DAC output and the polarity switch
+xfilter vss dac_out filtered baseband_filter
 
 .ends envelope_path

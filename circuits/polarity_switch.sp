@@ -16,9 +16,10 @@ xinv_n select_n select_p vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p p
 xinv_p select_n select_p vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * switches
-* 20 um in four fingers gives about 30 ohm at 1 mA with the source near 0.3 V, under 40 mV of headroom
-xswitch_p bb_p select_p in vss sg13_lv_nmos w=20u l=0.13u ng=4 as=2.85p ad=1.9p ps=17.1u pd=11.4u
-xswitch_n bb_n select_n in vss sg13_lv_nmos w=20u l=0.13u ng=4 as=2.85p ad=1.9p ps=17.1u pd=11.4u
+* 40 um in eight fingers of 5 um drops about 15 mV at 0.5 mA at ss_1v08_m40c with its
+* source at the mixer input near 0.15 V
+xswitch_p bb_p select_p in vss sg13_lv_nmos w=40u l=0.13u ng=8 as=4.75p ad=3.8p ps=28.5u pd=22.8u
+xswitch_n bb_n select_n in vss sg13_lv_nmos w=40u l=0.13u ng=8 as=4.75p ad=3.8p ps=28.5u pd=22.8u
 
 * wire estimates
 cwire_select_p select_p vss 5f
