@@ -49,15 +49,16 @@ let ramp_ua = -core_ramp*1e6
 echo "core_ramp_ua = $&ramp_ua"
 
 * Time from the start of the ramp to 1% of settled current
-* A core that never starts settles at leakage and meets its 1% band at once,
-* so no time is printed for it and the row fails as missing.
+* A core that never starts settles at leakage and meets its 1% band at once, so its
+* time is given as the 280 ns that the run lasts, a lower bound that fails the row.
+let ramp_ns = 280
 if ramp_ua > 5
   let ramp_error = abs(i(vsupply_bias) - core_ramp)/abs(core_ramp)
   meas tran ramp_settled when ramp_error=0.01 fall=last
   let ramp_ns = ramp_settled*1e9
-  echo "startup_ramp_ns = $&ramp_ns"
-  set ramp_result = "$&ramp_ns"
 end
+echo "startup_ramp_ns = $&ramp_ns"
+set ramp_result = "$&ramp_ns"
 
 * Release power_down at 20 ns with the supply up
 alterparam ramp=0
@@ -67,28 +68,23 @@ meas tran core_release avg i(vsupply_bias) from=280n to=300n
 let release_ua = -core_release*1e6
 echo "core_release_ua = $&release_ua"
 
-* Time from the release to 1% of settled current
+* Time from the release to 1% of settled current, or the run's 280 ns if it never starts
+let release_ns = 280
 if release_ua > 5
   let release_error = abs(i(vsupply_bias) - core_release)/abs(core_release)
   meas tran release_settled when release_error=0.01 fall=last
   let release_ns = (release_settled - 20n)*1e9
-  echo "startup_release_ns = $&release_ns"
-  set release_result = "$&release_ns"
 end
+echo "startup_release_ns = $&release_ns"
 
-* Report the worse case
-if $?ramp_result and $?release_result
-  let ramp_ns = $ramp_result
-  let release_ns = $release_result
-  if ramp_ns > release_ns
-    let startup_ns = ramp_ns
-  else
-    let startup_ns = release_ns
-  end
-  echo "startup_ns = $&startup_ns"
+* Report the worse case, carrying the ramp figure over from its own plot
+let ramp_ns = $ramp_result
+if ramp_ns > release_ns
+  let startup_ns = ramp_ns
 else
-  echo "bias core did not start"
+  let startup_ns = release_ns
 end
+echo "startup_ns = $&startup_ns"
 .endc
 
 .end

@@ -55,4 +55,61 @@ bcorrelate_s corr_s 0 v=v(rf_out)*sin({6.283185307*flo}*time)
 .meas tran peak_q_dbm param='10*log10((2*flo/12)^2*(cq_c^2+cq_s^2)/100/1e-3)'
 .meas tran peak_dbm param='min(peak_i_dbm, peak_q_dbm)'
 
+
+* headroom with the LO running: the highest unit drain of bits 3 to 5 in segments 0, 5 and 10,
+* against the saturation voltage of a replica unit on the same reference line
+* The replica's drain sits at vdd/2, deep in saturation, so its Vdsat is that of a unit at the same gate bias.
+xreplica_i replica_drain_i xdut.xcore.vbp_i vdd vdd sg13_lv_pmos w=0.5u l=0.3u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xreplica_q replica_drain_q xdut.xcore.vbp_q vdd vdd sg13_lv_pmos w=0.5u l=0.3u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+vreplica_i replica_drain_i 0 {vdd/2}
+vreplica_q replica_drain_q 0 {vdd/2}
+
+.save @n.xreplica_i.nsg13_lv_pmos[vdss] @n.xreplica_q.nsg13_lv_pmos[vdss] v(xdut.xcore.xpath_i.filtered) v(xdut.xcore.mix_ip) v(xdut.xcore.xpath_q.filtered) v(xdut.xcore.mix_qp)
+.save v(xdut.xcore.xpath_i.xdac.xsegment0.unit3)
+.save v(xdut.xcore.xpath_i.xdac.xsegment0.unit4)
+.save v(xdut.xcore.xpath_i.xdac.xsegment0.unit5)
+.save v(xdut.xcore.xpath_i.xdac.xsegment5.unit3)
+.save v(xdut.xcore.xpath_i.xdac.xsegment5.unit4)
+.save v(xdut.xcore.xpath_i.xdac.xsegment5.unit5)
+.save v(xdut.xcore.xpath_i.xdac.xsegment10.unit3)
+.save v(xdut.xcore.xpath_i.xdac.xsegment10.unit4)
+.save v(xdut.xcore.xpath_i.xdac.xsegment10.unit5)
+.save v(xdut.xcore.xpath_q.xdac.xsegment0.unit3)
+.save v(xdut.xcore.xpath_q.xdac.xsegment0.unit4)
+.save v(xdut.xcore.xpath_q.xdac.xsegment0.unit5)
+.save v(xdut.xcore.xpath_q.xdac.xsegment5.unit3)
+.save v(xdut.xcore.xpath_q.xdac.xsegment5.unit4)
+.save v(xdut.xcore.xpath_q.xdac.xsegment5.unit5)
+.save v(xdut.xcore.xpath_q.xdac.xsegment10.unit3)
+.save v(xdut.xcore.xpath_q.xdac.xsegment10.unit4)
+.save v(xdut.xcore.xpath_q.xdac.xsegment10.unit5)
+.meas tran drain_i0_3 max v(xdut.xcore.xpath_i.xdac.xsegment0.unit3) from=22n to={22n+12/flo}
+.meas tran drain_i0_4 max v(xdut.xcore.xpath_i.xdac.xsegment0.unit4) from=22n to={22n+12/flo}
+.meas tran drain_i0_5 max v(xdut.xcore.xpath_i.xdac.xsegment0.unit5) from=22n to={22n+12/flo}
+.meas tran drain_i5_3 max v(xdut.xcore.xpath_i.xdac.xsegment5.unit3) from=22n to={22n+12/flo}
+.meas tran drain_i5_4 max v(xdut.xcore.xpath_i.xdac.xsegment5.unit4) from=22n to={22n+12/flo}
+.meas tran drain_i5_5 max v(xdut.xcore.xpath_i.xdac.xsegment5.unit5) from=22n to={22n+12/flo}
+.meas tran drain_i10_3 max v(xdut.xcore.xpath_i.xdac.xsegment10.unit3) from=22n to={22n+12/flo}
+.meas tran drain_i10_4 max v(xdut.xcore.xpath_i.xdac.xsegment10.unit4) from=22n to={22n+12/flo}
+.meas tran drain_i10_5 max v(xdut.xcore.xpath_i.xdac.xsegment10.unit5) from=22n to={22n+12/flo}
+.meas tran highest_drain_i param='max(max(max(max(max(max(max(max(drain_i0_3,drain_i0_4),drain_i0_5),drain_i5_3),drain_i5_4),drain_i5_5),drain_i10_3),drain_i10_4),drain_i10_5)'
+.meas tran vdsat_i avg @n.xreplica_i.nsg13_lv_pmos[vdss] from=22n to={22n+12/flo}
+.meas tran headroom_i param='vdd - highest_drain_i - vdsat_i'
+.meas tran switch_drop_i avg par('v(xdut.xcore.xpath_i.filtered) - v(xdut.xcore.mix_ip)') from=22n to={22n+12/flo}
+.meas tran drain_q0_3 max v(xdut.xcore.xpath_q.xdac.xsegment0.unit3) from={t_swap+9n} to={t_swap+9n+12/flo}
+.meas tran drain_q0_4 max v(xdut.xcore.xpath_q.xdac.xsegment0.unit4) from={t_swap+9n} to={t_swap+9n+12/flo}
+.meas tran drain_q0_5 max v(xdut.xcore.xpath_q.xdac.xsegment0.unit5) from={t_swap+9n} to={t_swap+9n+12/flo}
+.meas tran drain_q5_3 max v(xdut.xcore.xpath_q.xdac.xsegment5.unit3) from={t_swap+9n} to={t_swap+9n+12/flo}
+.meas tran drain_q5_4 max v(xdut.xcore.xpath_q.xdac.xsegment5.unit4) from={t_swap+9n} to={t_swap+9n+12/flo}
+.meas tran drain_q5_5 max v(xdut.xcore.xpath_q.xdac.xsegment5.unit5) from={t_swap+9n} to={t_swap+9n+12/flo}
+.meas tran drain_q10_3 max v(xdut.xcore.xpath_q.xdac.xsegment10.unit3) from={t_swap+9n} to={t_swap+9n+12/flo}
+.meas tran drain_q10_4 max v(xdut.xcore.xpath_q.xdac.xsegment10.unit4) from={t_swap+9n} to={t_swap+9n+12/flo}
+.meas tran drain_q10_5 max v(xdut.xcore.xpath_q.xdac.xsegment10.unit5) from={t_swap+9n} to={t_swap+9n+12/flo}
+.meas tran highest_drain_q param='max(max(max(max(max(max(max(max(drain_q0_3,drain_q0_4),drain_q0_5),drain_q5_3),drain_q5_4),drain_q5_5),drain_q10_3),drain_q10_4),drain_q10_5)'
+.meas tran vdsat_q avg @n.xreplica_q.nsg13_lv_pmos[vdss] from={t_swap+9n} to={t_swap+9n+12/flo}
+.meas tran headroom_q param='vdd - highest_drain_q - vdsat_q'
+.meas tran switch_drop_q avg par('v(xdut.xcore.xpath_q.filtered) - v(xdut.xcore.mix_qp)') from={t_swap+9n} to={t_swap+9n+12/flo}
+.meas tran unit_headroom_v param='min(headroom_i, headroom_q)'
+.meas tran polarity_drop_v param='max(switch_drop_i, switch_drop_q)'
+
 .end

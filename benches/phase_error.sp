@@ -21,29 +21,30 @@ rdrop drop vdd 100
 vlo_enable lo_enable_source 0 pwl(0 0 2n 0 2.05n {vddd})
 rlo_enable lo_enable_source lo_enable 1k
 
-* Nine 5 ns states from 6 ns: zero code, I+, I-, Q+, Q-, then I+Q+, I+Q-, I-Q+, I-Q-.
+* Nine 5 ns states from 14 ns, 12 ns after the LO starts switching, which clears the
+* LO chain's start-up at every corner: zero code, I+, I-, Q+, Q-, then I+Q+, I+Q-, I-Q+, I-Q-.
 * Segments are disabled before a polarity change and enabled 1 ns into each state,
 * as the sequencer does between pulses.
-von_i on_i_source 0 pwl(0 {vdd} 12n {vdd} 12.05n 0 16n 0 16.05n {vdd} 17n {vdd}
-+ 17.05n 0 21n 0 21.05n {vdd} 32n {vdd} 32.05n 0 36n 0
-+ 36.05n {vdd} 37n {vdd} 37.05n 0 41n 0 41.05n {vdd} 42n {vdd}
-+ 42.05n 0 46n 0 46.05n {vdd} 47n {vdd} 47.05n 0)
-voff_i off_i_source 0 pwl(0 0 12n 0 12.05n {vdd} 16n {vdd} 16.05n 0 17n 0
-+ 17.05n {vdd} 21n {vdd} 21.05n 0 32n 0 32.05n {vdd} 36n {vdd}
-+ 36.05n 0 37n 0 37.05n {vdd} 41n {vdd} 41.05n 0 42n 0
-+ 42.05n {vdd} 46n {vdd} 46.05n 0 47n 0 47.05n {vdd})
-von_q on_q_source 0 pwl(0 {vdd} 22n {vdd} 22.05n 0 26n 0 26.05n {vdd} 27n {vdd}
-+ 27.05n 0 31n 0 31.05n {vdd} 32n {vdd} 32.05n 0 36n 0
-+ 36.05n {vdd} 37n {vdd} 37.05n 0 41n 0 41.05n {vdd} 42n {vdd}
-+ 42.05n 0 46n 0 46.05n {vdd} 47n {vdd} 47.05n 0)
-voff_q off_q_source 0 pwl(0 0 22n 0 22.05n {vdd} 26n {vdd} 26.05n 0 27n 0
-+ 27.05n {vdd} 31n {vdd} 31.05n 0 32n 0 32.05n {vdd} 36n {vdd}
-+ 36.05n 0 37n 0 37.05n {vdd} 41n {vdd} 41.05n 0 42n 0
-+ 42.05n {vdd} 46n {vdd} 46.05n 0 47n 0 47.05n {vdd})
-vpolarity_i polarity_i_source 0 pwl(0 0 16.5n 0 16.55n {vddd} 21.5n {vddd} 21.55n 0 41.5n 0
-+ 41.55n {vddd})
-vpolarity_q polarity_q_source 0 pwl(0 0 26.5n 0 26.55n {vddd} 31.5n {vddd} 31.55n 0 36.5n 0
-+ 36.55n {vddd} 41.5n {vddd} 41.55n 0 46.5n 0 46.55n {vddd})
+von_i on_i_source 0 pwl(0 {vdd} 20n {vdd} 20.05n 0 24n 0 24.05n {vdd} 25n {vdd}
++ 25.05n 0 29n 0 29.05n {vdd} 40n {vdd} 40.05n 0 44n 0
++ 44.05n {vdd} 45n {vdd} 45.05n 0 49n 0 49.05n {vdd} 50n {vdd}
++ 50.05n 0 54n 0 54.05n {vdd} 55n {vdd} 55.05n 0)
+voff_i off_i_source 0 pwl(0 0 20n 0 20.05n {vdd} 24n {vdd} 24.05n 0 25n 0
++ 25.05n {vdd} 29n {vdd} 29.05n 0 40n 0 40.05n {vdd} 44n {vdd}
++ 44.05n 0 45n 0 45.05n {vdd} 49n {vdd} 49.05n 0 50n 0
++ 50.05n {vdd} 54n {vdd} 54.05n 0 55n 0 55.05n {vdd})
+von_q on_q_source 0 pwl(0 {vdd} 30n {vdd} 30.05n 0 34n 0 34.05n {vdd} 35n {vdd}
++ 35.05n 0 39n 0 39.05n {vdd} 40n {vdd} 40.05n 0 44n 0
++ 44.05n {vdd} 45n {vdd} 45.05n 0 49n 0 49.05n {vdd} 50n {vdd}
++ 50.05n 0 54n 0 54.05n {vdd} 55n {vdd} 55.05n 0)
+voff_q off_q_source 0 pwl(0 0 30n 0 30.05n {vdd} 34n {vdd} 34.05n 0 35n 0
++ 35.05n {vdd} 39n {vdd} 39.05n 0 40n 0 40.05n {vdd} 44n {vdd}
++ 44.05n 0 45n 0 45.05n {vdd} 49n {vdd} 49.05n 0 50n 0
++ 50.05n {vdd} 54n {vdd} 54.05n 0 55n 0 55.05n {vdd})
+vpolarity_i polarity_i_source 0 pwl(0 0 24.5n 0 24.55n {vddd} 29.5n {vddd} 29.55n 0 49.5n 0
++ 49.55n {vddd})
+vpolarity_q polarity_q_source 0 pwl(0 0 34.5n 0 34.55n {vddd} 39.5n {vddd} 39.55n 0 44.5n 0
++ 44.55n {vddd} 49.5n {vddd} 49.55n 0 54.5n 0 54.55n {vddd})
 ron_i on_i_source on_i 100
 roff_i off_i_source off_i 100
 ron_q on_q_source on_q 100
@@ -59,7 +60,7 @@ xdut vdd 0 lo_ip lo_in lo_qp lo_qn rf_out power_down lo_enable polarity_i polari
 bcorrelate_c corr_c 0 v=v(rf_out)*cos({6.283185307*flo}*time)
 bcorrelate_s corr_s 0 v=v(rf_out)*sin({6.283185307*flo}*time)
 
-.tran 10p 51n
+.tran 10p 59n
 .save v(rf_out) v(corr_c) v(corr_s) v(flo_value)
 
 .control
@@ -69,39 +70,39 @@ let flo = v(flo_value)[0]
 let periods = floor(1.9e-9*flo)
 
 * correlate each state over whole LO periods from 3 ns into its slot
-let start = 9e-9
+let start = 17e-9
 let stop = start + periods/flo
 meas tran cos_zero integ v(corr_c) from=$&start to=$&stop
 meas tran sin_zero integ v(corr_s) from=$&start to=$&stop
-let start = 14e-9
+let start = 22e-9
 let stop = start + periods/flo
 meas tran cos_i_pos integ v(corr_c) from=$&start to=$&stop
 meas tran sin_i_pos integ v(corr_s) from=$&start to=$&stop
-let start = 19e-9
+let start = 27e-9
 let stop = start + periods/flo
 meas tran cos_i_neg integ v(corr_c) from=$&start to=$&stop
 meas tran sin_i_neg integ v(corr_s) from=$&start to=$&stop
-let start = 24e-9
+let start = 32e-9
 let stop = start + periods/flo
 meas tran cos_q_pos integ v(corr_c) from=$&start to=$&stop
 meas tran sin_q_pos integ v(corr_s) from=$&start to=$&stop
-let start = 29e-9
+let start = 37e-9
 let stop = start + periods/flo
 meas tran cos_q_neg integ v(corr_c) from=$&start to=$&stop
 meas tran sin_q_neg integ v(corr_s) from=$&start to=$&stop
-let start = 34e-9
+let start = 42e-9
 let stop = start + periods/flo
 meas tran cos_iq_pos_pos integ v(corr_c) from=$&start to=$&stop
 meas tran sin_iq_pos_pos integ v(corr_s) from=$&start to=$&stop
-let start = 39e-9
+let start = 47e-9
 let stop = start + periods/flo
 meas tran cos_iq_pos_neg integ v(corr_c) from=$&start to=$&stop
 meas tran sin_iq_pos_neg integ v(corr_s) from=$&start to=$&stop
-let start = 44e-9
+let start = 52e-9
 let stop = start + periods/flo
 meas tran cos_iq_neg_pos integ v(corr_c) from=$&start to=$&stop
 meas tran sin_iq_neg_pos integ v(corr_s) from=$&start to=$&stop
-let start = 49e-9
+let start = 57e-9
 let stop = start + periods/flo
 meas tran cos_iq_neg_neg integ v(corr_c) from=$&start to=$&stop
 meas tran sin_iq_neg_neg integ v(corr_s) from=$&start to=$&stop

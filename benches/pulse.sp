@@ -8,8 +8,8 @@ whole modulator with its sequencer playing a raised-cosine X then Y pulse pair
 vdd vdd 0 {vdd}
 vddd vddd 0 {vddd}
 
-* test set: quadrature LO from 185 ns, 50 ohm load
-.param flo=5.6e9 lo_start=185n
+* test set: quadrature LO from 173 ns, 50 ohm load
+.param flo=5.6e9 lo_start=173n
 vip source_ip 0 sin(0 0.4 {flo} {lo_start} 0 0)
 vin source_in 0 sin(0 0.4 {flo} {lo_start} 0 180)
 vqp source_qp 0 sin(0 0.4 {flo} {lo_start} 0 90)
@@ -51,42 +51,22 @@ aseq [load_data5 load_data4 load_data3 load_data2 load_data1 load_data0 load_add
 + d_segment_enable_i0 d_load_error d_trigger_error d_ready d_busy
 + ] sequencer
 
-* sequencer outputs, inverted into the bridge and restored by kit inverters on vddd
+* segment enables, inverted into the bridge and restored by kit inverters on vddd
 .model to_level dac_bridge out_low=0 out_high={vddd} out_undef={vddd/2} t_rise=20p t_fall=20p input_load=1f
-abridge [
+abridge_enable [
 + ~d_segment_enable_i0 ~d_segment_enable_i1 ~d_segment_enable_i2 ~d_segment_enable_i3
 + ~d_segment_enable_i4 ~d_segment_enable_i5 ~d_segment_enable_i6 ~d_segment_enable_i7
 + ~d_segment_enable_i8 ~d_segment_enable_i9 ~d_segment_enable_i10 ~d_segment_enable_q0
 + ~d_segment_enable_q1 ~d_segment_enable_q2 ~d_segment_enable_q3 ~d_segment_enable_q4
 + ~d_segment_enable_q5 ~d_segment_enable_q6 ~d_segment_enable_q7 ~d_segment_enable_q8
-+ ~d_segment_enable_q9 ~d_segment_enable_q10 ~d_weight0 ~d_weight1 ~d_weight2 ~d_weight3 ~d_weight4
-+ ~d_weight5 ~d_weight6 ~d_weight7 ~d_weight8 ~d_weight9 ~d_weight10 ~d_weight11 ~d_weight12
-+ ~d_weight13 ~d_weight14 ~d_weight15 ~d_weight16 ~d_weight17 ~d_weight18 ~d_weight19 ~d_weight20
-+ ~d_weight21 ~d_weight22 ~d_weight23 ~d_weight24 ~d_weight25 ~d_weight26 ~d_weight27 ~d_weight28
-+ ~d_weight29 ~d_weight30 ~d_weight31 ~d_weight32 ~d_weight33 ~d_weight34 ~d_weight35 ~d_weight36
-+ ~d_weight37 ~d_weight38 ~d_weight39 ~d_weight40 ~d_weight41 ~d_weight42 ~d_weight43 ~d_weight44
-+ ~d_weight45 ~d_weight46 ~d_weight47 ~d_weight48 ~d_weight49 ~d_weight50 ~d_weight51 ~d_weight52
-+ ~d_weight53 ~d_weight54 ~d_weight55 ~d_weight56 ~d_weight57 ~d_weight58 ~d_weight59 ~d_weight60
-+ ~d_weight61 ~d_weight62 ~d_weight63 ~d_weight64 ~d_weight65 ~d_amplitude_i0 ~d_amplitude_i1
-+ ~d_amplitude_i2 ~d_amplitude_i3 ~d_amplitude_i4 ~d_amplitude_i5 ~d_amplitude_q0 ~d_amplitude_q1
-+ ~d_amplitude_q2 ~d_amplitude_q3 ~d_amplitude_q4 ~d_amplitude_q5 ~d_polarity_i ~d_polarity_q
-+ ~d_lo_enable ~d_power_down
++ ~d_segment_enable_q9 ~d_segment_enable_q10
 + ] [
-+ segment_enable_i0_b segment_enable_i1_b segment_enable_i2_b segment_enable_i3_b segment_enable_i4_b
-+ segment_enable_i5_b segment_enable_i6_b segment_enable_i7_b segment_enable_i8_b segment_enable_i9_b
-+ segment_enable_i10_b segment_enable_q0_b segment_enable_q1_b segment_enable_q2_b segment_enable_q3_b
-+ segment_enable_q4_b segment_enable_q5_b segment_enable_q6_b segment_enable_q7_b segment_enable_q8_b
-+ segment_enable_q9_b segment_enable_q10_b weight0_b weight1_b weight2_b weight3_b weight4_b weight5_b
-+ weight6_b weight7_b weight8_b weight9_b weight10_b weight11_b weight12_b weight13_b weight14_b
-+ weight15_b weight16_b weight17_b weight18_b weight19_b weight20_b weight21_b weight22_b weight23_b
-+ weight24_b weight25_b weight26_b weight27_b weight28_b weight29_b weight30_b weight31_b weight32_b
-+ weight33_b weight34_b weight35_b weight36_b weight37_b weight38_b weight39_b weight40_b weight41_b
-+ weight42_b weight43_b weight44_b weight45_b weight46_b weight47_b weight48_b weight49_b weight50_b
-+ weight51_b weight52_b weight53_b weight54_b weight55_b weight56_b weight57_b weight58_b weight59_b
-+ weight60_b weight61_b weight62_b weight63_b weight64_b weight65_b amplitude_i0_b amplitude_i1_b
-+ amplitude_i2_b amplitude_i3_b amplitude_i4_b amplitude_i5_b amplitude_q0_b amplitude_q1_b
-+ amplitude_q2_b amplitude_q3_b amplitude_q4_b amplitude_q5_b polarity_i_b polarity_q_b lo_enable_b
-+ power_down_b
++ segment_enable_i0_b segment_enable_i1_b segment_enable_i2_b segment_enable_i3_b
++ segment_enable_i4_b segment_enable_i5_b segment_enable_i6_b segment_enable_i7_b
++ segment_enable_i8_b segment_enable_i9_b segment_enable_i10_b segment_enable_q0_b
++ segment_enable_q1_b segment_enable_q2_b segment_enable_q3_b segment_enable_q4_b
++ segment_enable_q5_b segment_enable_q6_b segment_enable_q7_b segment_enable_q8_b
++ segment_enable_q9_b segment_enable_q10_b
 + ] to_level
 xbuffer_segment_enable_i0 segment_enable_i0 segment_enable_i0_b vddd 0 sg13g2_inv_1
 xbuffer_segment_enable_i1 segment_enable_i1 segment_enable_i1_b vddd 0 sg13g2_inv_1
@@ -110,88 +90,120 @@ xbuffer_segment_enable_q7 segment_enable_q7 segment_enable_q7_b vddd 0 sg13g2_in
 xbuffer_segment_enable_q8 segment_enable_q8 segment_enable_q8_b vddd 0 sg13g2_inv_1
 xbuffer_segment_enable_q9 segment_enable_q9 segment_enable_q9_b vddd 0 sg13g2_inv_1
 xbuffer_segment_enable_q10 segment_enable_q10 segment_enable_q10_b vddd 0 sg13g2_inv_1
-xbuffer_weight0 weight0 weight0_b vddd 0 sg13g2_inv_1
-xbuffer_weight1 weight1 weight1_b vddd 0 sg13g2_inv_1
-xbuffer_weight2 weight2 weight2_b vddd 0 sg13g2_inv_1
-xbuffer_weight3 weight3 weight3_b vddd 0 sg13g2_inv_1
-xbuffer_weight4 weight4 weight4_b vddd 0 sg13g2_inv_1
-xbuffer_weight5 weight5 weight5_b vddd 0 sg13g2_inv_1
-xbuffer_weight6 weight6 weight6_b vddd 0 sg13g2_inv_1
-xbuffer_weight7 weight7 weight7_b vddd 0 sg13g2_inv_1
-xbuffer_weight8 weight8 weight8_b vddd 0 sg13g2_inv_1
-xbuffer_weight9 weight9 weight9_b vddd 0 sg13g2_inv_1
-xbuffer_weight10 weight10 weight10_b vddd 0 sg13g2_inv_1
-xbuffer_weight11 weight11 weight11_b vddd 0 sg13g2_inv_1
-xbuffer_weight12 weight12 weight12_b vddd 0 sg13g2_inv_1
-xbuffer_weight13 weight13 weight13_b vddd 0 sg13g2_inv_1
-xbuffer_weight14 weight14 weight14_b vddd 0 sg13g2_inv_1
-xbuffer_weight15 weight15 weight15_b vddd 0 sg13g2_inv_1
-xbuffer_weight16 weight16 weight16_b vddd 0 sg13g2_inv_1
-xbuffer_weight17 weight17 weight17_b vddd 0 sg13g2_inv_1
-xbuffer_weight18 weight18 weight18_b vddd 0 sg13g2_inv_1
-xbuffer_weight19 weight19 weight19_b vddd 0 sg13g2_inv_1
-xbuffer_weight20 weight20 weight20_b vddd 0 sg13g2_inv_1
-xbuffer_weight21 weight21 weight21_b vddd 0 sg13g2_inv_1
-xbuffer_weight22 weight22 weight22_b vddd 0 sg13g2_inv_1
-xbuffer_weight23 weight23 weight23_b vddd 0 sg13g2_inv_1
-xbuffer_weight24 weight24 weight24_b vddd 0 sg13g2_inv_1
-xbuffer_weight25 weight25 weight25_b vddd 0 sg13g2_inv_1
-xbuffer_weight26 weight26 weight26_b vddd 0 sg13g2_inv_1
-xbuffer_weight27 weight27 weight27_b vddd 0 sg13g2_inv_1
-xbuffer_weight28 weight28 weight28_b vddd 0 sg13g2_inv_1
-xbuffer_weight29 weight29 weight29_b vddd 0 sg13g2_inv_1
-xbuffer_weight30 weight30 weight30_b vddd 0 sg13g2_inv_1
-xbuffer_weight31 weight31 weight31_b vddd 0 sg13g2_inv_1
-xbuffer_weight32 weight32 weight32_b vddd 0 sg13g2_inv_1
-xbuffer_weight33 weight33 weight33_b vddd 0 sg13g2_inv_1
-xbuffer_weight34 weight34 weight34_b vddd 0 sg13g2_inv_1
-xbuffer_weight35 weight35 weight35_b vddd 0 sg13g2_inv_1
-xbuffer_weight36 weight36 weight36_b vddd 0 sg13g2_inv_1
-xbuffer_weight37 weight37 weight37_b vddd 0 sg13g2_inv_1
-xbuffer_weight38 weight38 weight38_b vddd 0 sg13g2_inv_1
-xbuffer_weight39 weight39 weight39_b vddd 0 sg13g2_inv_1
-xbuffer_weight40 weight40 weight40_b vddd 0 sg13g2_inv_1
-xbuffer_weight41 weight41 weight41_b vddd 0 sg13g2_inv_1
-xbuffer_weight42 weight42 weight42_b vddd 0 sg13g2_inv_1
-xbuffer_weight43 weight43 weight43_b vddd 0 sg13g2_inv_1
-xbuffer_weight44 weight44 weight44_b vddd 0 sg13g2_inv_1
-xbuffer_weight45 weight45 weight45_b vddd 0 sg13g2_inv_1
-xbuffer_weight46 weight46 weight46_b vddd 0 sg13g2_inv_1
-xbuffer_weight47 weight47 weight47_b vddd 0 sg13g2_inv_1
-xbuffer_weight48 weight48 weight48_b vddd 0 sg13g2_inv_1
-xbuffer_weight49 weight49 weight49_b vddd 0 sg13g2_inv_1
-xbuffer_weight50 weight50 weight50_b vddd 0 sg13g2_inv_1
-xbuffer_weight51 weight51 weight51_b vddd 0 sg13g2_inv_1
-xbuffer_weight52 weight52 weight52_b vddd 0 sg13g2_inv_1
-xbuffer_weight53 weight53 weight53_b vddd 0 sg13g2_inv_1
-xbuffer_weight54 weight54 weight54_b vddd 0 sg13g2_inv_1
-xbuffer_weight55 weight55 weight55_b vddd 0 sg13g2_inv_1
-xbuffer_weight56 weight56 weight56_b vddd 0 sg13g2_inv_1
-xbuffer_weight57 weight57 weight57_b vddd 0 sg13g2_inv_1
-xbuffer_weight58 weight58 weight58_b vddd 0 sg13g2_inv_1
-xbuffer_weight59 weight59 weight59_b vddd 0 sg13g2_inv_1
-xbuffer_weight60 weight60 weight60_b vddd 0 sg13g2_inv_1
-xbuffer_weight61 weight61 weight61_b vddd 0 sg13g2_inv_1
-xbuffer_weight62 weight62 weight62_b vddd 0 sg13g2_inv_1
-xbuffer_weight63 weight63 weight63_b vddd 0 sg13g2_inv_1
-xbuffer_weight64 weight64 weight64_b vddd 0 sg13g2_inv_1
-xbuffer_weight65 weight65 weight65_b vddd 0 sg13g2_inv_1
-xbuffer_amplitude_i0 amplitude_i0 amplitude_i0_b vddd 0 sg13g2_inv_1
-xbuffer_amplitude_i1 amplitude_i1 amplitude_i1_b vddd 0 sg13g2_inv_1
-xbuffer_amplitude_i2 amplitude_i2 amplitude_i2_b vddd 0 sg13g2_inv_1
-xbuffer_amplitude_i3 amplitude_i3 amplitude_i3_b vddd 0 sg13g2_inv_1
-xbuffer_amplitude_i4 amplitude_i4 amplitude_i4_b vddd 0 sg13g2_inv_1
-xbuffer_amplitude_i5 amplitude_i5 amplitude_i5_b vddd 0 sg13g2_inv_1
-xbuffer_amplitude_q0 amplitude_q0 amplitude_q0_b vddd 0 sg13g2_inv_1
-xbuffer_amplitude_q1 amplitude_q1 amplitude_q1_b vddd 0 sg13g2_inv_1
-xbuffer_amplitude_q2 amplitude_q2 amplitude_q2_b vddd 0 sg13g2_inv_1
-xbuffer_amplitude_q3 amplitude_q3 amplitude_q3_b vddd 0 sg13g2_inv_1
-xbuffer_amplitude_q4 amplitude_q4 amplitude_q4_b vddd 0 sg13g2_inv_1
-xbuffer_amplitude_q5 amplitude_q5 amplitude_q5_b vddd 0 sg13g2_inv_1
-xbuffer_polarity_i polarity_i polarity_i_b vddd 0 sg13g2_inv_1
-xbuffer_polarity_q polarity_q polarity_q_b vddd 0 sg13g2_inv_1
-xbuffer_lo_enable lo_enable lo_enable_b vddd 0 sg13g2_inv_1
-xbuffer_power_down power_down power_down_b vddd 0 sg13g2_inv_1
+
+* static outputs through 3 kohm, about the kit inverter's output resistance
+* These change only between pulses, so a bridge and a resistor stand in for the output
+* cells; the 164 devices they save are a tenth of the testbench's evaluation time.
+abridge_static [
++ d_weight0 d_weight1 d_weight2 d_weight3 d_weight4 d_weight5 d_weight6 d_weight7 d_weight8
++ d_weight9 d_weight10 d_weight11 d_weight12 d_weight13 d_weight14 d_weight15 d_weight16 d_weight17
++ d_weight18 d_weight19 d_weight20 d_weight21 d_weight22 d_weight23 d_weight24 d_weight25 d_weight26
++ d_weight27 d_weight28 d_weight29 d_weight30 d_weight31 d_weight32 d_weight33 d_weight34 d_weight35
++ d_weight36 d_weight37 d_weight38 d_weight39 d_weight40 d_weight41 d_weight42 d_weight43 d_weight44
++ d_weight45 d_weight46 d_weight47 d_weight48 d_weight49 d_weight50 d_weight51 d_weight52 d_weight53
++ d_weight54 d_weight55 d_weight56 d_weight57 d_weight58 d_weight59 d_weight60 d_weight61 d_weight62
++ d_weight63 d_weight64 d_weight65 d_amplitude_i0 d_amplitude_i1 d_amplitude_i2 d_amplitude_i3
++ d_amplitude_i4 d_amplitude_i5 d_amplitude_q0 d_amplitude_q1 d_amplitude_q2 d_amplitude_q3
++ d_amplitude_q4 d_amplitude_q5 d_polarity_i d_polarity_q d_lo_enable d_power_down
++ ] [
++ weight0_source weight1_source weight2_source weight3_source weight4_source weight5_source
++ weight6_source weight7_source weight8_source weight9_source weight10_source weight11_source
++ weight12_source weight13_source weight14_source weight15_source weight16_source weight17_source
++ weight18_source weight19_source weight20_source weight21_source weight22_source weight23_source
++ weight24_source weight25_source weight26_source weight27_source weight28_source weight29_source
++ weight30_source weight31_source weight32_source weight33_source weight34_source weight35_source
++ weight36_source weight37_source weight38_source weight39_source weight40_source weight41_source
++ weight42_source weight43_source weight44_source weight45_source weight46_source weight47_source
++ weight48_source weight49_source weight50_source weight51_source weight52_source weight53_source
++ weight54_source weight55_source weight56_source weight57_source weight58_source weight59_source
++ weight60_source weight61_source weight62_source weight63_source weight64_source weight65_source
++ amplitude_i0_source amplitude_i1_source amplitude_i2_source amplitude_i3_source
++ amplitude_i4_source amplitude_i5_source amplitude_q0_source amplitude_q1_source
++ amplitude_q2_source amplitude_q3_source amplitude_q4_source amplitude_q5_source polarity_i_source
++ polarity_q_source lo_enable_source power_down_source
++ ] to_level
+rsource_weight0 weight0_source weight0 3k
+rsource_weight1 weight1_source weight1 3k
+rsource_weight2 weight2_source weight2 3k
+rsource_weight3 weight3_source weight3 3k
+rsource_weight4 weight4_source weight4 3k
+rsource_weight5 weight5_source weight5 3k
+rsource_weight6 weight6_source weight6 3k
+rsource_weight7 weight7_source weight7 3k
+rsource_weight8 weight8_source weight8 3k
+rsource_weight9 weight9_source weight9 3k
+rsource_weight10 weight10_source weight10 3k
+rsource_weight11 weight11_source weight11 3k
+rsource_weight12 weight12_source weight12 3k
+rsource_weight13 weight13_source weight13 3k
+rsource_weight14 weight14_source weight14 3k
+rsource_weight15 weight15_source weight15 3k
+rsource_weight16 weight16_source weight16 3k
+rsource_weight17 weight17_source weight17 3k
+rsource_weight18 weight18_source weight18 3k
+rsource_weight19 weight19_source weight19 3k
+rsource_weight20 weight20_source weight20 3k
+rsource_weight21 weight21_source weight21 3k
+rsource_weight22 weight22_source weight22 3k
+rsource_weight23 weight23_source weight23 3k
+rsource_weight24 weight24_source weight24 3k
+rsource_weight25 weight25_source weight25 3k
+rsource_weight26 weight26_source weight26 3k
+rsource_weight27 weight27_source weight27 3k
+rsource_weight28 weight28_source weight28 3k
+rsource_weight29 weight29_source weight29 3k
+rsource_weight30 weight30_source weight30 3k
+rsource_weight31 weight31_source weight31 3k
+rsource_weight32 weight32_source weight32 3k
+rsource_weight33 weight33_source weight33 3k
+rsource_weight34 weight34_source weight34 3k
+rsource_weight35 weight35_source weight35 3k
+rsource_weight36 weight36_source weight36 3k
+rsource_weight37 weight37_source weight37 3k
+rsource_weight38 weight38_source weight38 3k
+rsource_weight39 weight39_source weight39 3k
+rsource_weight40 weight40_source weight40 3k
+rsource_weight41 weight41_source weight41 3k
+rsource_weight42 weight42_source weight42 3k
+rsource_weight43 weight43_source weight43 3k
+rsource_weight44 weight44_source weight44 3k
+rsource_weight45 weight45_source weight45 3k
+rsource_weight46 weight46_source weight46 3k
+rsource_weight47 weight47_source weight47 3k
+rsource_weight48 weight48_source weight48 3k
+rsource_weight49 weight49_source weight49 3k
+rsource_weight50 weight50_source weight50 3k
+rsource_weight51 weight51_source weight51 3k
+rsource_weight52 weight52_source weight52 3k
+rsource_weight53 weight53_source weight53 3k
+rsource_weight54 weight54_source weight54 3k
+rsource_weight55 weight55_source weight55 3k
+rsource_weight56 weight56_source weight56 3k
+rsource_weight57 weight57_source weight57 3k
+rsource_weight58 weight58_source weight58 3k
+rsource_weight59 weight59_source weight59 3k
+rsource_weight60 weight60_source weight60 3k
+rsource_weight61 weight61_source weight61 3k
+rsource_weight62 weight62_source weight62 3k
+rsource_weight63 weight63_source weight63 3k
+rsource_weight64 weight64_source weight64 3k
+rsource_weight65 weight65_source weight65 3k
+rsource_amplitude_i0 amplitude_i0_source amplitude_i0 3k
+rsource_amplitude_i1 amplitude_i1_source amplitude_i1 3k
+rsource_amplitude_i2 amplitude_i2_source amplitude_i2 3k
+rsource_amplitude_i3 amplitude_i3_source amplitude_i3 3k
+rsource_amplitude_i4 amplitude_i4_source amplitude_i4 3k
+rsource_amplitude_i5 amplitude_i5_source amplitude_i5 3k
+rsource_amplitude_q0 amplitude_q0_source amplitude_q0 3k
+rsource_amplitude_q1 amplitude_q1_source amplitude_q1 3k
+rsource_amplitude_q2 amplitude_q2_source amplitude_q2 3k
+rsource_amplitude_q3 amplitude_q3_source amplitude_q3 3k
+rsource_amplitude_q4 amplitude_q4_source amplitude_q4 3k
+rsource_amplitude_q5 amplitude_q5_source amplitude_q5 3k
+rsource_polarity_i polarity_i_source polarity_i 3k
+rsource_polarity_q polarity_q_source polarity_q 3k
+rsource_lo_enable lo_enable_source lo_enable 3k
+rsource_power_down power_down_source power_down 3k
 
 * the macro
 xdut vdd 0 lo_ip lo_in lo_qp lo_qn rf_out power_down lo_enable polarity_i polarity_q

@@ -87,11 +87,11 @@ xdut vdd 0 lo_ip lo_in lo_qp lo_qn rf_out power_down lo_enable polarity polarity
 
 * baseband current as the drop across the filter resistor
 .tran 0.5n 360n
-.save v(xdut.xpath_i.bb_p) v(xdut.mix_ip)
+.save v(xdut.xpath_i.dac_out) v(xdut.xpath_i.filtered)
 
 .control
 run
-let current = v(xdut.xpath_i.bb_p) - v(xdut.mix_ip)
+let current = v(xdut.xpath_i.dac_out) - v(xdut.xpath_i.filtered)
 
 * read each level at the end of its hold
 meas tran level0 find current at=29.5n

@@ -28,28 +28,32 @@ roff off vdd 100
 ruse use 0 100
 rdrop drop vdd 100
 
-* I at code 63 with Q disabled; a second macro holds I at code 16 and Q at code 8
+* I at code 63 and Q at code 32; a second macro holds I at code 16 and Q at code 8
 xfull vdd 0 lo_ip lo_in lo_qp lo_qn rf_full power_down lo_enable polarity polarity
-+ high high high high high high low low low low low low
-+ on off off on use drop static_core
++ high high high high high high low low low low low high
++ on off on off use drop static_core
 xlow vdd 0 lo_ip lo_in lo_qp lo_qn rf_low power_down lo_enable polarity polarity
 + low low low low high low low low low high low low
 + on off on off use drop static_core
 
 * baseband current as the drop across each path's filter resistor
 .tran 0.2n 505n
-.save v(xfull.xcore.xpath_i.bb_p) v(xfull.xcore.mix_ip) v(xlow.xcore.xpath_i.bb_p) v(xlow.xcore.mix_ip)
-+ v(xlow.xcore.xpath_q.bb_p) v(xlow.xcore.mix_qp)
+.save v(xfull.xcore.xpath_i.dac_out) v(xfull.xcore.xpath_i.filtered)
++ v(xfull.xcore.xpath_q.dac_out) v(xfull.xcore.xpath_q.filtered)
++ v(xlow.xcore.xpath_i.dac_out) v(xlow.xcore.xpath_i.filtered)
++ v(xlow.xcore.xpath_q.dac_out) v(xlow.xcore.xpath_q.filtered)
 + v(vdd) v(xfull.xcore.gate_ip) v(xfull.xcore.gate_in) v(xfull.xcore.gate_qp) v(xfull.xcore.gate_qn)
 
 .control
 run
 
 * settle time: last time the current is more than 1% from its value over 480 to 500 ns
-let full = v(xfull.xcore.xpath_i.bb_p) - v(xfull.xcore.mix_ip)
-let code16 = v(xlow.xcore.xpath_i.bb_p) - v(xlow.xcore.mix_ip)
-let code8 = v(xlow.xcore.xpath_q.bb_p) - v(xlow.xcore.mix_qp)
+let full = v(xfull.xcore.xpath_i.dac_out) - v(xfull.xcore.xpath_i.filtered)
+let code32 = v(xfull.xcore.xpath_q.dac_out) - v(xfull.xcore.xpath_q.filtered)
+let code16 = v(xlow.xcore.xpath_i.dac_out) - v(xlow.xcore.xpath_i.filtered)
+let code8 = v(xlow.xcore.xpath_q.dac_out) - v(xlow.xcore.xpath_q.filtered)
 meas tran final_full avg full from=480n to=500n
+meas tran final_code32 avg code32 from=480n to=500n
 meas tran final_code16 avg code16 from=480n to=500n
 meas tran final_code8 avg code8 from=480n to=500n
 let deviation_full = abs(full/final_full - 1)
@@ -64,6 +68,14 @@ let wake_code8_ns = (settled_code8 - 5.05e-9)*1e9
 echo "wake_ns = $&wake_ns"
 echo "wake_code16_ns = $&wake_code16_ns"
 echo "wake_code8_ns = $&wake_code8_ns"
+
+* amplitude DAC transfer, settled current against code 63, ideal code/63
+let transfer_code32 = final_code32/final_full
+let transfer_code16 = final_code16/final_full
+let transfer_code8 = final_code8/final_full
+echo "transfer_code32 = $&transfer_code32"
+echo "transfer_code16 = $&transfer_code16"
+echo "transfer_code8 = $&transfer_code8"
 
 * parked mixer gates, lowest of the four, in % of vdd
 meas tran gate_ip find v(xfull.xcore.gate_ip) at=500n

@@ -11,7 +11,9 @@ AMPLITUDE_I, AMPLITUDE_Q, CONTROL = 12, 13, 14
 
 # cycle at which each step is applied; inputs change at the falling clock edge (n ns)
 SLEEP_RELEASE = 9
-LO_ENABLE = 186
+# lo_enable lands near 176.5 ns, 13 ns ahead of the leakage window, which clears the
+# LO chain's start-up at every corner
+LO_ENABLE = 174
 TRIGGER_X = 197
 TRIGGER_Y = 223
 
