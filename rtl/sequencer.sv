@@ -81,18 +81,29 @@ module sequencer (
     // The second stage of the two-flop synchroniser is repeated as one release
     // register per group, so that recovery is met at 1 GHz before any
     // buffering. Every copy samples the same first stage one cycle after it,
-    // as a single second stage would. Assertion stays asynchronous.
+    // as a single second stage would. Assertion stays asynchronous. The word
+    // output register is released from a third stage, one edge later, because
+    // the store is only cleared on the second and third edges after release.
+    // After a reset pulse with no clock edge in it, an earlier release would
+    // load the old words on the third edge.
     logic                    reset_first;
+    logic                    reset_second;
     logic [RESET_LEAVES-1:0] leaf_n;
 
     always_ff @(posedge clock or negedge reset_n)
         if (!reset_n) reset_first <= 1'b0;
         else          reset_first <= 1'b1;
 
+    (* keep *) always_ff @(posedge clock or negedge reset_n)
+        if (!reset_n) reset_second <= 1'b0;
+        else          reset_second <= reset_first;
+
     for (genvar leaf = 0; leaf < RESET_LEAVES; leaf++) begin : reset_leaf
+        localparam bit LATE = leaf >= LEAF_WORD && leaf < LEAF_SEQUENCE;
+
         (* keep *) always_ff @(posedge clock or negedge reset_n)
             if (!reset_n) leaf_n[leaf] <= 1'b0;
-            else          leaf_n[leaf] <= reset_first;
+            else          leaf_n[leaf] <= LATE ? reset_second : reset_first;
     end
 
     // Clear the store through its write path
@@ -329,17 +340,32 @@ module sequencer (
     // Track the error flags
     // A refused write is flagged from its registered request one edge later.
     // A clear lands with the control word, two edges after its write is
-    // sampled, and so also removes an error flagged on those two edges.
+    // sampled, and must keep every refusal sampled on or after that edge.
+    // refused_recent holds a trigger refused on either of the two edges
+    // before the landing edge for this.
     logic clear_errors;
+    logic refused;
+    logic refused_last;
+    logic refused_recent;
 
     assign clear_errors = write_enable[CONTROL] & shared_data[5];
+    assign refused = trigger & ~accept;
+
+    always_ff @(posedge clock or negedge leaf_n[LEAF_STATUS+2])
+        if (!leaf_n[LEAF_STATUS+2]) begin
+            refused_last <= 1'b0;
+            refused_recent <= 1'b0;
+        end else begin
+            refused_last <= refused;
+            refused_recent <= refused | refused_last;
+        end
 
     always_ff @(posedge clock or negedge leaf_n[LEAF_STATUS])
         if (!leaf_n[LEAF_STATUS]) begin
             trigger_error <= 1'b0;
             load_error <= 1'b0;
         end else begin
-            trigger_error <= (trigger_error & ~clear_errors) | (trigger & ~accept);
+            trigger_error <= (trigger_error & ~clear_errors) | refused_recent | refused;
             load_error <= (load_error & ~clear_errors)
                           | (load_request & refuse[CONTROL / REFUSE_GROUP]);
         end
@@ -380,10 +406,22 @@ module sequencer (
             if (!hold[(LOW_COPIES + copy) / HOLD_GROUP]) select_high[copy] <= select[1];
     end
 
+    // Delay the high select by one edge
+    // Without it the output step would take the high bit of a newer select
+    // than the low bit used by the first read step, and show a mix of two
+    // waveforms for a cycle after the select changes while idle.
+    logic [HIGH_COPIES-1:0] select_high_late;
+
+    for (genvar copy = 0; copy < HIGH_COPIES; copy++) begin : select_high_late_copy
+        (* keep *) always_ff @(posedge clock) select_high_late[copy] <= select_high[copy];
+    end
+
     // Read the store in two 2:1 steps
     // The reads run every cycle. Writes are refused while busy, so the words
     // stay fixed from the cycle after the accepting edge until the pulse ends.
-    // Only the output step has a reset.
+    // The first step uses the low select and the output step the late high
+    // select, both sampled on the same edge. Only the output step has a reset,
+    // released one edge after the other registers.
     logic [WORD_BITS-1:0] pair [2];
     logic [WORD_BITS-1:0] word;
 
@@ -395,7 +433,7 @@ module sequencer (
 
         always_ff @(posedge clock or negedge leaf_n[LEAF_WORD + b / WORD_LEAF])
             if (!leaf_n[LEAF_WORD + b / WORD_LEAF]) word[b] <= 1'b0;
-            else word[b] <= select_high[b / SELECT_GROUP] ? pair[1][b] : pair[0][b];
+            else word[b] <= select_high_late[b / SELECT_GROUP] ? pair[1][b] : pair[0][b];
     end
 
     assign weight = word[65:0];
@@ -450,9 +488,11 @@ module sequencer (
     // target, one step every eight cycles. Every stage is registered, because
     // each has spare cycles before use. The first step lands three cycles
     // after the restart, so that the count equals the number of whole periods
-    // at each compare. The target is taken three cycles after the restart, so
-    // that a settle count written in the cycle before its cause still applies.
-    logic [2:1] restart_late;
+    // at each compare. The target is taken four cycles after the restart, one
+    // cycle before the first compare, so that a settle count sampled on the
+    // edge of its cause or before still applies. Only the release of sleep
+    // can share its edge with a settle count write.
+    logic [3:1] restart_late;
     logic [7:0] phase;
     logic [5:0] count;
     logic [5:0] step;
@@ -468,7 +508,7 @@ module sequencer (
             restart_late <= '0;
             phase <= '0;
         end else begin
-            restart_late <= {restart_late[1], restart[4]};
+            restart_late <= {restart_late[2:1], restart[4]};
             phase <= restart[0] ? 8'b0000_0001 : {phase[6:0], phase[7]};
         end
 
@@ -505,6 +545,6 @@ module sequencer (
 
     always_ff @(posedge clock or negedge leaf_n[LEAF_COUNT+4])
         if (!leaf_n[LEAF_COUNT+4]) target <= SETTLE_DEFAULT;
-        else if (restart_late[2])  target <= target_next;
+        else if (restart_late[3])  target <= target_next;
 
 endmodule

@@ -4,41 +4,11 @@
 module reset_tb;
 
     localparam int PERIOD = 1000;
-    localparam int OUTPUT_BITS = 108;
 
-    logic        clock = 1'b0;
-    logic        reset_n = 1'b1;
-    logic        trigger = 1'b0;
-    logic [1:0]  select = 2'd0;
-    logic        sleep = 1'b1;
-    logic        load_valid = 1'b0;
-    logic [5:0]  load_address = 6'd0;
-    logic [5:0]  load_data = 6'd0;
-
-    logic        busy;
-    logic        ready;
-    logic        trigger_error;
-    logic        load_error;
-    logic [10:0] segment_enable_i;
-    logic [10:0] segment_enable_q;
-    logic [65:0] weight;
-    logic [5:0]  amplitude_i;
-    logic [5:0]  amplitude_q;
-    logic        polarity_i;
-    logic        polarity_q;
-    logic        lo_enable;
-    logic        power_down;
-
-    logic [OUTPUT_BITS-1:0] outputs;
-
-    sequencer dut (.*);
-
-    assign outputs = {power_down, lo_enable, polarity_q, polarity_i, amplitude_q, amplitude_i,
-                      weight, segment_enable_q, segment_enable_i, load_error, trigger_error,
-                      ready, busy};
-
-    // Expected values after reset, power_down alone high
-    localparam logic [OUTPUT_BITS-1:0] RESET_VALUE = {1'b1, {(OUTPUT_BITS - 1){1'b0}}};
+    // Share the ports and instance
+    // Icarus looks for the file from the working directory, so compile from
+    // the project root, as make does.
+`include "tests/rtl/sequencer_ports.svh"
 
     // Keep the score
     int passed = 0;
@@ -81,7 +51,21 @@ module reset_tb;
         load_valid = 1'b0;
     endtask
 
+    // Wait at most 1000 cycles for ready
+    task automatic wait_ready;
+        for (int cycles = 0; !ready && cycles < 1000; cycles++) edges(1);
+    endtask
+
+    // Trigger at the next rising edge and step eight cycles into the pulse
+    task automatic trigger_pulse;
+        trigger = 1'b1;
+        edges(1);
+        trigger = 1'b0;
+        edges(8);
+    endtask
+
     int count;
+    int stale;
 
     initial begin
         $display("sequencer reset test");
@@ -114,24 +98,13 @@ module reset_tb;
         report("power_down_follows_release", !power_down, "power_down still high");
 
         // Program a waveform and start a pulse
-        count = 0;
-        while (!ready && count < 1000) begin
-            edges(1);
-            count++;
-        end
+        wait_ready();
         for (int k = 0; k < 11; k++) write_word(6'(k), 6'd63);
         write_word(6'd11, 6'b000011);
         write_word(6'd12, 6'd40);
         write_word(6'd14, 6'd1);
-        count = 0;
-        while (!ready && count < 1000) begin
-            edges(1);
-            count++;
-        end
-        trigger = 1'b1;
-        edges(1);
-        trigger = 1'b0;
-        edges(8);
+        wait_ready();
+        trigger_pulse();
         report("pulse_running", busy && segment_enable_i != 11'd0 && weight != 66'd0,
                "no pulse before the reset");
 
@@ -152,20 +125,53 @@ module reset_tb;
 
         // Play the waveform again, cleared by the reset
         sleep = 1'b0;
-        count = 0;
         edges(1);
-        while (!ready && count < 1000) begin
-            edges(1);
-            count++;
-        end
-        trigger = 1'b1;
-        edges(1);
-        trigger = 1'b0;
-        edges(8);
+        wait_ready();
+        trigger_pulse();
         report("store_cleared", busy && weight == 66'd0 && segment_enable_i == 11'd0
                && segment_enable_q == 11'd0, "the store kept a word through reset");
         report("shared_cleared", amplitude_i == 6'd0 && !lo_enable,
                "a shared register kept its value through reset");
+
+        // Program the waveform again and show it on the outputs while idle
+        while (busy) edges(1);
+        wait_ready();
+        for (int k = 0; k < 11; k++) write_word(6'(k), 6'(k + 21));
+        write_word(6'd11, 6'b001111);
+        edges(4);
+        report("words_before_short_reset", weight != 66'd0 && polarity_i && polarity_q,
+               $sformatf("weight %h, polarity %b%b", weight, polarity_q, polarity_i));
+
+        // Pulse reset_n low between two rising edges, asleep
+        // No edge falls in the pulse, so the store is only cleared after it.
+        sleep = 1'b1;
+        edges(3);
+        @(posedge clock);
+        #(PERIOD / 10);
+        reset_n = 1'b0;
+        #(PERIOD * 6 / 10);
+        reset_n = 1'b1;
+        stale = 0;
+        for (int cycle = 1; cycle <= 12; cycle++) begin
+            edges(1);
+            if (outputs !== RESET_VALUE) begin
+                stale++;
+                if (stale <= 3)
+                    $display("  after edge %0d of the release: weight %h, polarity %b%b",
+                             cycle, weight, polarity_q, polarity_i);
+            end
+        end
+        report("short_reset_pulse", stale == 0,
+               $sformatf("%0d cycles with outputs away from their reset values", stale));
+
+        // Play the waveform cleared by the short reset
+        sleep = 1'b0;
+        edges(1);
+        wait_ready();
+        trigger_pulse();
+        report("store_cleared_by_short_reset", busy && weight == 66'd0 && !polarity_i
+               && !polarity_q && segment_enable_i == 11'd0 && segment_enable_q == 11'd0,
+               "the store kept a word through the short reset");
 
         $display("");
         $display("reset_unknown_outputs = %0d", unknown_after_reset);

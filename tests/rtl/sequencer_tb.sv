@@ -25,30 +25,10 @@ module sequencer_tb;
                                           6'd38, 6'd45, 6'd50, 6'd57, 6'd62};
     localparam logic [65:0] ZERO = 66'd0;
 
-    logic        clock = 1'b0;
-    logic        reset_n = 1'b0;
-    logic        trigger = 1'b0;
-    logic [1:0]  select = 2'd0;
-    logic        sleep = 1'b1;
-    logic        load_valid = 1'b0;
-    logic [5:0]  load_address = 6'd0;
-    logic [5:0]  load_data = 6'd0;
-
-    logic        busy;
-    logic        ready;
-    logic        trigger_error;
-    logic        load_error;
-    logic [10:0] segment_enable_i;
-    logic [10:0] segment_enable_q;
-    logic [65:0] weight;
-    logic [5:0]  amplitude_i;
-    logic [5:0]  amplitude_q;
-    logic        polarity_i;
-    logic        polarity_q;
-    logic        lo_enable;
-    logic        power_down;
-
-    sequencer dut (.*);
+    // Share the ports and instance
+    // Icarus looks for the file from the working directory, so compile from
+    // the project root, as make does.
+`include "tests/rtl/sequencer_ports.svh"
 
     always #(PERIOD / 2) clock = ~clock;
 
@@ -90,12 +70,10 @@ module sequencer_tb;
 
     // Check that every output is known
     // The XOR reduction is unknown if any bit is. It stands in for $isunknown,
-    // which this Icarus gets wrong for a concatenation wider than 64 bits
-    // inside a function.
+    // which this Icarus gets wrong for a vector wider than 64 bits inside a
+    // function.
     function automatic bit outputs_known;
-        return (^{busy, ready, trigger_error, load_error, segment_enable_i, segment_enable_q,
-                  weight, amplitude_i, amplitude_q, polarity_i, polarity_q, lo_enable,
-                  power_down}) !== 1'bx;
+        return (^outputs) !== 1'bx;
     endfunction
 
     // Step to the next falling edge
@@ -231,6 +209,20 @@ module sequencer_tb;
     logic [65:0] changed;
     int          cycles;
     int          start_edge;
+    logic [1:0]  walk [$];
+    logic [67:0] words;
+    int unsigned seed;
+
+    // The words of the four waveforms of idle_select_whole_words
+    // weight and polarity_q, polarity_i as one 68-bit value
+    function automatic logic [67:0] waveform_words(input logic [1:0] waveform);
+        case (waveform)
+            2'd0:    return {2'b00, RAISED_COSINE};
+            2'd1:    return {2'b01, RAMP};
+            2'd2:    return {2'b10, ALTERNATE};
+            default: return {2'b11, DESCENDING};
+        endcase
+    endfunction
 
     initial begin
         $display("sequencer testbench");
@@ -500,6 +492,107 @@ module sequencer_tb;
         sleep = 1'b1;
         step();
         check(power_down && !ready, "power_down did not rise");
+        end_test();
+
+        // Walk every ordered pair of selects, then a seeded random run
+        begin_test("idle_select_whole_words");
+        reset_dut();
+        wake();
+        for (int w = 0; w < 4; w++) begin
+            words = waveform_words(2'(w));
+            load_waveform(2'(w), words[65:0], {words[67:66], 2'b11});
+        end
+        walk = '{0, 0, 1, 0, 2, 0, 3, 1, 1, 2, 1, 3, 2, 2, 3, 3, 0};
+        seed = 5;
+        repeat (200) walk.push_back(2'($urandom(seed) % 4));
+        foreach (walk[i]) begin
+            select = walk[i];
+            step();
+            if (i >= 2)
+                check({polarity_q, polarity_i, weight} === waveform_words(walk[i-2]),
+                      $sformatf("select %0d followed by %0d shows weight %h, polarity %b%b",
+                                walk[i-2], walk[i-1], weight, polarity_q, polarity_i));
+        end
+        select = 2'd0;
+        end_test();
+
+        // Refuse triggers on the clear's edge and the next two
+        begin_test("clear_then_refused_trigger");
+        reset_dut();
+        wake();
+        play(2'd0, ZERO, 4'b0000, 3, 4, 6'd0, 6'd1);
+        check(trigger_error && load_error, "error flags not set");
+        settle_write();
+        write_word(CONTROL, 6'b100001);
+        step();
+        check(trigger_error && load_error, "the flags fell before the control word landed");
+        trigger = 1'b1;
+        step();
+        trigger = 1'b0;
+        check(!busy, "a trigger two edges after the clear was accepted");
+        check(trigger_error, "the trigger two edges after the clear was refused without a flag");
+        check(!load_error, "load_error not cleared");
+        step(3);
+        check(trigger_error && !load_error, "the flags changed after the refusal");
+        check(lo_enable, "lo_enable not written with the clear");
+
+        settle_write();
+        write_word(CONTROL, 6'b100000);
+        trigger = 1'b1;
+        step();
+        trigger = 1'b0;
+        step(3);
+        check(!busy, "a trigger one edge after the clear was accepted");
+        check(trigger_error, "the trigger one edge after the clear lost its flag");
+        check(!lo_enable, "lo_enable not cleared");
+
+        settle_write();
+        play(2'd0, ZERO, 4'b0000, -1, 4, 6'd0, 6'd1);
+        check(load_error, "load_error not set");
+        write_word(CONTROL, 6'b100000);
+        step(3);
+        check(!trigger_error && !load_error, "error flags not cleared");
+        write_word(6'h33, 6'd5);
+        trigger = 1'b1;
+        write_word(CONTROL, 6'b100000);
+        trigger = 1'b0;
+        step(3);
+        check(!busy, "a trigger on the clear's own edge was accepted while ready was low");
+        check(trigger_error, "the trigger on the clear's own edge lost its flag");
+        check(!load_error, "load_error not cleared");
+
+        settle_write();
+        write_word(CONTROL, 6'b100000);
+        step(2);
+        play(2'd0, ZERO, 4'b0000);
+        check(!trigger_error && !load_error, "a trigger three edges after the clear was flagged");
+        end_test();
+
+        // Write the settle count with and just after its cause
+        begin_test("settle_write_with_wake");
+        reset_dut();
+        sleep = 1'b0;
+        write_word(SETTLE, 6'd3);
+        ready_delay(cycles);
+        check(cycles == 24, $sformatf("ready rose %0d edges after the release, expected 24",
+                                      cycles));
+        sleep = 1'b1;
+        step(3);
+        sleep = 1'b0;
+        step();
+        write_word(SETTLE, 6'd5);
+        ready_delay(cycles);
+        check(cycles == 23, $sformatf("ready rose %0d edges after the write, expected 23",
+                                      cycles));
+        write_word(AMPLITUDE_I, 6'd1);
+        write_word(SETTLE, 6'd2);
+        ready_delay(cycles);
+        check(cycles == 39, $sformatf("ready rose %0d edges after the write, expected 39",
+                                      cycles));
+        write_word(AMPLITUDE_Q, 6'd1);
+        ready_delay(cycles);
+        check(cycles == 16, $sformatf("ready rose %0d edges after the write, expected 16",
+                                      cycles));
         end_test();
 
         $display("");
