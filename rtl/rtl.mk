@@ -19,9 +19,9 @@ $(RTL_BUILD)/cruxpulse_cosim.vvp: $(RTL_ROOT)/rtl/cruxpulse_cosim.sv $(RTL_SOURC
 	$(IVERILOG) -g2012 -Wall -Wno-timescale -s cruxpulse_cosim -o $@ $^
 
 # Compile one testbench
-$(RTL_BUILD)/%_tb.vvp: $(RTL_ROOT)/tests/rtl/%_tb.sv $(RTL_SOURCES)
+$(RTL_BUILD)/%_tb.vvp: $(RTL_ROOT)/tests/rtl/%_tb.sv $(RTL_SOURCES) $(RTL_ROOT)/tests/rtl/sequencer_ports.svh
 	@mkdir -p $(RTL_BUILD)
-	$(IVERILOG) -g2012 -Wall -Wno-timescale -s $*_tb -o $@ $^
+	$(IVERILOG) -g2012 -Wall -Wno-timescale -I $(RTL_ROOT)/tests/rtl -s $*_tb -o $@ $(filter %.sv,$^)
 
 # Run the testbenches and the co-simulation deck
 # Each must end with a line "N passed, 0 failed"; a missing line is a failure.

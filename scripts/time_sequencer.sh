@@ -91,7 +91,7 @@ recovery=$(awk '/recovery check/ { found = 1 } found && /slack \(/ { print $1; e
 [ -n "$setup" ] && [ -n "$hold" ] && [ -n "$start" ] && [ -n "$end" ] \
     || fail "could not read the slack from build/timing/timing.log"
 
-sed -n '/^Startpoint:/,/slack (/p' "$work/timing.log" | head -n 40
+awk '/^Startpoint:/,/slack \(/' "$work/timing.log" | awk 'NR <= 40'
 echo "worst_setup_slack_ns = $setup"
 echo "worst_recovery_slack_ns = ${recovery:-none}"
 echo "worst_hold_slack_ns = $hold"

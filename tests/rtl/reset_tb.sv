@@ -8,7 +8,7 @@ module reset_tb;
     // Share the ports and instance
     // Icarus looks for the file from the working directory, so compile from
     // the project root, as make does.
-`include "tests/rtl/sequencer_ports.svh"
+`include "sequencer_ports.svh"
 
     // Keep the score
     int passed = 0;

@@ -28,7 +28,7 @@ module sequencer_tb;
     // Share the ports and instance
     // Icarus looks for the file from the working directory, so compile from
     // the project root, as make does.
-`include "tests/rtl/sequencer_ports.svh"
+`include "sequencer_ports.svh"
 
     always #(PERIOD / 2) clock = ~clock;
 
