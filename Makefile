@@ -7,7 +7,7 @@ PULSE_DIR := build/signoff/cruxpulse.sim.pulse/spec/pulse/tt_1v20_25c
 
 include rtl/rtl.mk
 
-.PHONY: all pulse test test-python signoff stimulus-check
+.PHONY: all pulse test test-python signoff stimulus-check crossed
 
 all: rtl
 
@@ -38,3 +38,11 @@ signoff: rtl
 	done
 	@echo "Open items (signoff/pending):"
 	@cat signoff/pending
+
+# Run each block's shortest testbench once at the crossed corners, outside CI
+CROSSED_CORNERS := ss_1v08_85c,ff_1v32_m40c,ff_1v08_85c,ss_1v32_m40c,ss_1v08_m40c_passives_fast,ff_1v32_85c_passives_slow,ff_1v32_85c_vddd_1v08,ss_1v08_m40c_vddd_1v32
+CROSSED_BENCHES := bias_startup wake_up peak_output step_nominal lo_startup lo_stability sleep_current
+JOBS ?= 4
+crossed: rtl
+	-$(SIGNOFF) sim corners/crossed.toml $(CROSSED_BENCHES) --corner $(CROSSED_CORNERS) -j $(JOBS) --out build/crossed
+	$(PYTHON) scripts/crossed_report.py build/crossed "make crossed" > doc/crossed_corners.md

@@ -1,4 +1,4 @@
-envelope step error against the programmed staircase, one transient per mismatch sample
+envelope step error against the programmed staircase, one short transient per mismatch sample
 
 .include $ROOT/circuits/envelope_path.sp
 .include $ROOT/circuits/modulator_core.sp
@@ -23,50 +23,51 @@ rlow low 0 1k
 ron on 0 100
 roff off vdd 100
 
-* Segment k is enabled at 30 ns x (k+1), so each of the 12 levels holds for 30 ns.
+* Segment k is enabled at 3 ns x (k+1), so each of the 12 levels holds for 3 ns, about eight
+* time constants of the baseband filter with the mixer parked.
 * The output side of each pair turns on 20 ps before the dump side turns off.
-vsel_out0 sel_out0_source 0 pwl(0 {vdd} 30n {vdd} 30.05n 0)
-vsel_dump0 sel_dump0_source 0 pwl(0 0 30.02n 0 30.07n {vdd})
+vsel_out0 sel_out0_source 0 pwl(0 {vdd} 3n {vdd} 3.05n 0)
+vsel_dump0 sel_dump0_source 0 pwl(0 0 3.02n 0 3.07n {vdd})
 rsel_out0 sel_out0_source sel_out0 100
 rsel_dump0 sel_dump0_source sel_dump0 100
-vsel_out1 sel_out1_source 0 pwl(0 {vdd} 60n {vdd} 60.05n 0)
-vsel_dump1 sel_dump1_source 0 pwl(0 0 60.02n 0 60.07n {vdd})
+vsel_out1 sel_out1_source 0 pwl(0 {vdd} 6n {vdd} 6.05n 0)
+vsel_dump1 sel_dump1_source 0 pwl(0 0 6.02n 0 6.07n {vdd})
 rsel_out1 sel_out1_source sel_out1 100
 rsel_dump1 sel_dump1_source sel_dump1 100
-vsel_out2 sel_out2_source 0 pwl(0 {vdd} 90n {vdd} 90.05n 0)
-vsel_dump2 sel_dump2_source 0 pwl(0 0 90.02n 0 90.07n {vdd})
+vsel_out2 sel_out2_source 0 pwl(0 {vdd} 9n {vdd} 9.05n 0)
+vsel_dump2 sel_dump2_source 0 pwl(0 0 9.02n 0 9.07n {vdd})
 rsel_out2 sel_out2_source sel_out2 100
 rsel_dump2 sel_dump2_source sel_dump2 100
-vsel_out3 sel_out3_source 0 pwl(0 {vdd} 120n {vdd} 120.05n 0)
-vsel_dump3 sel_dump3_source 0 pwl(0 0 120.02n 0 120.07n {vdd})
+vsel_out3 sel_out3_source 0 pwl(0 {vdd} 12n {vdd} 12.05n 0)
+vsel_dump3 sel_dump3_source 0 pwl(0 0 12.02n 0 12.07n {vdd})
 rsel_out3 sel_out3_source sel_out3 100
 rsel_dump3 sel_dump3_source sel_dump3 100
-vsel_out4 sel_out4_source 0 pwl(0 {vdd} 150n {vdd} 150.05n 0)
-vsel_dump4 sel_dump4_source 0 pwl(0 0 150.02n 0 150.07n {vdd})
+vsel_out4 sel_out4_source 0 pwl(0 {vdd} 15n {vdd} 15.05n 0)
+vsel_dump4 sel_dump4_source 0 pwl(0 0 15.02n 0 15.07n {vdd})
 rsel_out4 sel_out4_source sel_out4 100
 rsel_dump4 sel_dump4_source sel_dump4 100
-vsel_out5 sel_out5_source 0 pwl(0 {vdd} 180n {vdd} 180.05n 0)
-vsel_dump5 sel_dump5_source 0 pwl(0 0 180.02n 0 180.07n {vdd})
+vsel_out5 sel_out5_source 0 pwl(0 {vdd} 18n {vdd} 18.05n 0)
+vsel_dump5 sel_dump5_source 0 pwl(0 0 18.02n 0 18.07n {vdd})
 rsel_out5 sel_out5_source sel_out5 100
 rsel_dump5 sel_dump5_source sel_dump5 100
-vsel_out6 sel_out6_source 0 pwl(0 {vdd} 210n {vdd} 210.05n 0)
-vsel_dump6 sel_dump6_source 0 pwl(0 0 210.02n 0 210.07n {vdd})
+vsel_out6 sel_out6_source 0 pwl(0 {vdd} 21n {vdd} 21.05n 0)
+vsel_dump6 sel_dump6_source 0 pwl(0 0 21.02n 0 21.07n {vdd})
 rsel_out6 sel_out6_source sel_out6 100
 rsel_dump6 sel_dump6_source sel_dump6 100
-vsel_out7 sel_out7_source 0 pwl(0 {vdd} 240n {vdd} 240.05n 0)
-vsel_dump7 sel_dump7_source 0 pwl(0 0 240.02n 0 240.07n {vdd})
+vsel_out7 sel_out7_source 0 pwl(0 {vdd} 24n {vdd} 24.05n 0)
+vsel_dump7 sel_dump7_source 0 pwl(0 0 24.02n 0 24.07n {vdd})
 rsel_out7 sel_out7_source sel_out7 100
 rsel_dump7 sel_dump7_source sel_dump7 100
-vsel_out8 sel_out8_source 0 pwl(0 {vdd} 270n {vdd} 270.05n 0)
-vsel_dump8 sel_dump8_source 0 pwl(0 0 270.02n 0 270.07n {vdd})
+vsel_out8 sel_out8_source 0 pwl(0 {vdd} 27n {vdd} 27.05n 0)
+vsel_dump8 sel_dump8_source 0 pwl(0 0 27.02n 0 27.07n {vdd})
 rsel_out8 sel_out8_source sel_out8 100
 rsel_dump8 sel_dump8_source sel_dump8 100
-vsel_out9 sel_out9_source 0 pwl(0 {vdd} 300n {vdd} 300.05n 0)
-vsel_dump9 sel_dump9_source 0 pwl(0 0 300.02n 0 300.07n {vdd})
+vsel_out9 sel_out9_source 0 pwl(0 {vdd} 30n {vdd} 30.05n 0)
+vsel_dump9 sel_dump9_source 0 pwl(0 0 30.02n 0 30.07n {vdd})
 rsel_out9 sel_out9_source sel_out9 100
 rsel_dump9 sel_dump9_source sel_dump9 100
-vsel_out10 sel_out10_source 0 pwl(0 {vdd} 330n {vdd} 330.05n 0)
-vsel_dump10 sel_dump10_source 0 pwl(0 0 330.02n 0 330.07n {vdd})
+vsel_out10 sel_out10_source 0 pwl(0 {vdd} 33n {vdd} 33.05n 0)
+vsel_dump10 sel_dump10_source 0 pwl(0 0 33.02n 0 33.07n {vdd})
 rsel_out10 sel_out10_source sel_out10 100
 rsel_dump10 sel_dump10_source sel_dump10 100
 
@@ -86,7 +87,7 @@ xdut vdd 0 lo_ip lo_in lo_qp lo_qn rf_out power_down lo_enable polarity polarity
 + modulator_core
 
 * baseband current as the drop across the filter resistor
-.tran 0.5n 360n
+.tran 0.1n 36n
 .save v(xdut.xpath_i.dac_out) v(xdut.xpath_i.filtered)
 
 .control
@@ -94,18 +95,18 @@ run
 let current = v(xdut.xpath_i.dac_out) - v(xdut.xpath_i.filtered)
 
 * read each level at the end of its hold
-meas tran level0 find current at=29.5n
-meas tran level1 find current at=59.5n
-meas tran level2 find current at=89.5n
-meas tran level3 find current at=119.5n
-meas tran level4 find current at=149.5n
-meas tran level5 find current at=179.5n
-meas tran level6 find current at=209.5n
-meas tran level7 find current at=239.5n
-meas tran level8 find current at=269.5n
-meas tran level9 find current at=299.5n
-meas tran level10 find current at=329.5n
-meas tran level11 find current at=359.5n
+meas tran level0 find current at=2.9n
+meas tran level1 find current at=5.9n
+meas tran level2 find current at=8.9n
+meas tran level3 find current at=11.9n
+meas tran level4 find current at=14.9n
+meas tran level5 find current at=17.9n
+meas tran level6 find current at=20.9n
+meas tran level7 find current at=23.9n
+meas tran level8 find current at=26.9n
+meas tran level9 find current at=29.9n
+meas tran level10 find current at=32.9n
+meas tran level11 find current at=35.9n
 * indexed, because compose would merge a negative level into its neighbour's expression
 let measured = vector(12)
 let measured[0] = level0
