@@ -8,8 +8,8 @@ whole modulator with its sequencer playing a raised-cosine X then Y pulse pair
 vdd vdd 0 {vdd}
 vddd vddd 0 {vddd}
 
-* test set: quadrature LO from 173 ns, 50 ohm load
-.param flo=5.6e9 lo_start=173n
+* test set: quadrature LO from 93 ns, 50 ohm load
+.param flo=5.6e9 lo_start=93n
 vip source_ip 0 sin(0 0.4 {flo} {lo_start} 0 0)
 vin source_in 0 sin(0 0.4 {flo} {lo_start} 0 180)
 vqp source_qp 0 sin(0 0.4 {flo} {lo_start} 0 90)
@@ -221,7 +221,7 @@ xdut vdd 0 lo_ip lo_in lo_qp lo_qn rf_out power_down lo_enable polarity_i polari
 + weight57 weight58 weight59 weight60 weight61 weight62 weight63 weight64 weight65
 + modulator
 
-.tran 10p 252n 0 100p
+.tran 10p 172n 0 100p
 .save v(rf_out) v(vdd) i(vdd)
 
 .control

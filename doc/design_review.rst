@@ -35,7 +35,7 @@ The plan was read by reviewers who had no part in it, each with the requirement 
    * - R5
      - medium
      - A static step bench with one operating point per level, alterparam and reset, would redraw the mismatch at each reset, so each draw's gain error would look like a step error.
-     - One transient per sample that holds each of the 12 levels for 30 ns, with no alterparam or reset.
+     - One transient per sample that holds each of the 12 levels, with no alterparam or reset. The sign-off in fact keeps a run's draw through alter and reset, but one operating point per level fell back to gmin stepping and cost more than a transient, so the transient stays, at 3 ns a level.
      - The step_error testbench.
    * - R6
      - low
@@ -61,7 +61,7 @@ The plan was read by reviewers who had no part in it, each with the requirement 
      - low
      - The segment steering device's |Vgs| is 0.65 to 0.75 V at ss_1v08_m40c unless it runs near weak inversion, which leaves under 0.3 V across the unit source.
      - The steering device is sized near weak inversion, and every steering device sits in a well tied to its segment node.
-     - step_error and peak_output at ss_1v08_m40c.
+     - peak_output's unit_headroom row and the step_error_nominal row at every corner with the LO running. step_error itself runs its 30 samples at the typical corner only, so it does not cover this case.
    * - S1
      - medium
      - vdd and vddd may differ, but every corner sets them equal. At vdd 1.32 V and vddd 1.08 V, fast and hot, asleep after a waveform with every weight at 63, each vdd receiver's PMOS sees 0.24 V of gate drive and leaks about 300 times its off current, some 20 uA for 66 receivers.
@@ -72,3 +72,53 @@ The plan was read by reviewers who had no part in it, each with the requirement 
      - The host asserts trigger and writes an amplitude register in the same cycle. Both were legal, so the pulse played on a drifting amplitude line with no error flag.
      - A write in the same cycle as an accepted trigger is refused and sets load_error.
      - The sequencer's own tests play that cycle (tests/rtl/sequencer_tb.sv). The logic_bench row, not built yet, takes the same case.
+
+Review of the first cut
+-----------------------
+
+The first cut on transistors was read as netlists and testbenches against the requirement, probed with short runs at one corner and profiled, and its sequencer was played against its user guide with random and directed host sequences. These findings F1 to F7 were repaired in the corner work.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 7 38 30 20
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - F1
+     - high
+     - I path at code 63, every weight 63, at ss_1v08_m40c with the LO running. The mixer input averaged 0.21 V at 4 GHz and 0.46 V at 8 GHz, the NMOS polarity switch (source behind the filter resistor) dropped 0.64 V, the DAC output reached 0.98 V, the unit sources left saturation and the baseband current fell to 68% (4 GHz) and 10.5% (8 GHz) of its parked value.
+     - The full-scale current is halved to 0.5 mA (a reference diode of 128 units), and the baseband filter now sits between the DAC output and the polarity switch, whose 40 um NMOS have their source at the mixer input. Plan changes 1 and 2 below.
+     - peak_output prints unit_headroom_v (least Vsd minus Vdsat of the unit sources) and polarity_drop_v at every corner and LO, rows unit_headroom and polarity_switch_drop. step_error_nominal holds the staircase with the LO running.
+   * - F2
+     - high
+     - lo_startup judged the duty cycle only, so it passed a mixer gate swinging 0.39 to 0.66 V at ss_1v08_m40c and 8 GHz.
+     - lo_startup prints the settled gate swing in % of vdd.
+     - Row lo_gate_swing, at least 80% of vdd at every corner at 4, 5.6 and 8 GHz.
+   * - F3
+     - medium
+     - step_error has 30 samples, so it runs at the typical corner only and no step-error figure existed at a temperature end.
+     - A nominal step testbench with the LO running at 8 GHz, 3 ns a level.
+     - Row step_error_nominal at every corner.
+   * - F4
+     - medium
+     - The pulse testbench read the LO leakage from 190 ns while the LO chain was still re-biasing after lo_enable at 188.5 ns, and phase_error read its zero-code state 7 ns after the LO started, inside the 11.5 ns start-up at ss_1v08_m40c and 8 GHz.
+     - The host writes lo_enable at cycle 174, so it lands 13.5 ns before the leakage window at 190 ns. phase_error starts its nine states at 14 ns, 12 ns after the LO starts.
+     - The pulse and phase_error testbenches, with the LO start-up given by lo_startup.
+   * - F5
+     - medium
+     - Sequencer: while idle the word outputs mixed two successive selects for a cycle, a reset_n pulse shorter than a clock period left the store's old words, a clear of the error flags hid triggers refused on its own edge and the next, and a settle-count write on the sleep-release edge was unspecified.
+     - Fixed in the RTL, with the clear's rule and the settle-count rule written into the sequencer's user guide.
+     - tests/rtl: idle_select_whole_words, short_reset_pulse, clear_then_refused_trigger and settle_write_with_wake.
+   * - F6
+     - medium
+     - CI took about 230 CPU-minutes, past 120 minutes on a 2-core machine, and the pulse testbench about 58 CPU-minutes a corner.
+     - The weight channels of the segment driver lose their overlap (924 to 396 devices), the pulse testbench's static logic inputs come through a bridge and 3 kohm instead of kit inverters, xtrtol is set to 7, and step_error runs 3 ns a level.
+     - CPU-minutes by testbench in the README, from one whole run.
+   * - F7
+     - low
+     - The amplitude DAC is non-linear at ss_1v08_m40c (code 16 gives 0.286 of full scale, code 8 gives 0.150).
+     - Not corrected, because the cause is the 0.3 um units' drain-induced barrier lowering in weak inversion (the units' Vsd sits below the reference diode's at code 63 and above it at code 8), and a cascoded reference at the units' Vsd is not cheap. A unit at a fixed Vsd tracks the code within 2.4%.
+     - wake_up prints transfer_code32, transfer_code16 and transfer_code8 at every corner for the model.

@@ -7,16 +7,20 @@ COLUMNS = ["reset_n", "trigger", "select1", "select0", "sleep", "load_valid"] + 
 
 RAISED_COSINE = [9, 26, 41, 53, 60, 63, 60, 53, 41, 26, 9]
 ENABLE_I, ENABLE_Q = 1, 2
-AMPLITUDE_I, AMPLITUDE_Q, CONTROL = 12, 13, 14
+AMPLITUDE_I, AMPLITUDE_Q, CONTROL, SETTLE = 12, 13, 14, 15
 
 # cycle at which each step is applied; inputs change at the falling clock edge (n ns)
 SLEEP_RELEASE = 9
-# lo_enable lands near 176.5 ns, 13 ns ahead of the leakage window, which clears the
-# LO chain's start-up at every corner
-LO_ENABLE = 174
-TRIGGER_X = 197
-TRIGGER_Y = 223
 
+# Settle count of 10 (80 cycles), because the wake-up at code 63 is under 50 ns at every
+# corner; the default of 160 cycles would only add simulated time.
+SETTLE_COUNT = 10
+
+# lo_enable lands near 96.5 ns, 13.5 ns ahead of the leakage window, which clears the
+# LO chain's start-up at every corner
+LO_ENABLE = 94
+TRIGGER_X = 117
+TRIGGER_Y = 143
 
 def write(cycle_count):
     state = {name: 0 for name in COLUMNS}
@@ -34,10 +38,11 @@ def write(cycle_count):
         at(cycle, **fields)
         at(cycle + 1, load_valid=0)
 
-    # release reset, set both amplitudes to full scale while asleep
+    # release reset, set both amplitudes to full scale and the settle count while asleep
     at(4, reset_n=1)
     load(6, AMPLITUDE_I, 63)
     load(7, AMPLITUDE_Q, 63)
+    load(8, SETTLE, SETTLE_COUNT)
 
     # wake; the settle count runs from here
     at(SLEEP_RELEASE, sleep=0)
@@ -66,7 +71,7 @@ def write(cycle_count):
 
 
 if __name__ == "__main__":
-    text = write(260)
+    text = write(180)
     with open(sys.argv[1], "w") as handle:
         handle.write(text)
     print(f"host_stimulus: wrote {sys.argv[1]}")
