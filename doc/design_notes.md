@@ -1,6 +1,6 @@
 # Design notes
 
-Each entry is a failure met while the first cut was designed, with its cause and its fix. Figures are from schematic runs at tt_1v20_25c unless a corner is named.
+Each entry is a failure met while the design was built, with its cause and its fix. Figures are from schematic runs at tt_1v20_25c unless a corner is named.
 
 ## Envelope DAC
 
@@ -9,6 +9,14 @@ Each entry is a failure met while the first cut was designed, with its cause and
 **Body effect took the unit source's headroom.** With the steering devices' wells at vdd, their sources sit 0.5 to 0.7 V below the well and |Vt| rises by over 0.1 V. Every steering device of a segment now sits in one n-well tied to the segment node, so the segment node is 0.52 V at tt and 0.62 V at ss_1v08_m40c.
 
 **Bit steering dropped 180 mV at bit 5.** A 2 um use device carried 46 uA near the edge of triode and left the unit drain at 0.70 V. The use and drop devices now double in width from bit 2 up (4 um at bit 5), which leaves 115 mV and 0.35 V across the unit source at ss_1v08_m40c.
+
+**The NMOS polarity switch could not pass the DAC current with the LO running at ss_1v08_m40c.** With the filter resistor ahead of it, the switch's source sat at 0.34 V at 4 GHz, where its threshold with body effect is near 0.65 V, so it dropped 0.64 V and the DAC output rose to 0.98 V (peak_output at ss_1v08_m40c and 4 GHz, commit 697d150). The filter now sits between the DAC output and the switch, whose source is the mixer input.
+
+**The mixer switches themselves clipped at 1 mA.** With the filter moved but the full scale still 1 mA, the mixer input averaged 0.37 V at ss_1v08_m40c and 4 GHz, because the mixer's NMOS also pass little above about 0.35 V there. Wider mixer switches (16 um) brought it to 0.33 V only and doubled the LO load. The full scale is halved to 0.5 mA by a reference diode of 128 units, which put the mixer input at 0.14 V in a trial run. peak_output at ss_1v08_m40c and 4 GHz on commit 3776cd5 then gave a switch drop of 13 mV, a least unit headroom of 0.29 V (Vsd minus Vdsat) and -30.9 dBm of peak output.
+
+**A smaller transformer secondary did not buy back the output.** With k fixed at 0.7, the current gain into 50 ohm at 4 GHz fell from 0.46 (2 nH secondary) to 0.42 (1 nH) and 0.33 (0.5 nH), in an AC run of the lumped model alone. The ratio stays 1:1.
+
+**The amplitude DAC is non-linear at ss_1v08_m40c and it was not corrected.** The wake_up testbench gives 0.537, 0.281 and 0.145 of the code 63 current at codes 32, 16 and 8, where the ideal is 0.508, 0.254 and 0.127. A single unit held at a fixed Vsd of 0.42 V tracks the code within 2.4%, so the error is the units' drain-induced barrier lowering in weak inversion: at code 63 their Vsd sits 0.12 V below the reference diode's and at code 8 about 0.1 V above it. A reference diode cascoded to the units' Vsd would cure it, but not cheaply, so the model takes the printed transfer instead.
 
 ## Bias and amplitude DAC
 
@@ -53,6 +61,10 @@ Each entry is a failure met while the first cut was designed, with its cause and
 **A measure in a .control loop lost its window.** `meas ... from=$&start` inside a while loop was passed on as an unexpanded expression and failed. The phase testbench's nine states are written out one by one.
 
 **PSP devices made the static testbenches slow.** The peak output testbench took 400 s at reltol 1e-4 for 36 ns. At reltol 1e-3 with gear integration it takes half the time, and the peak moves by 0.03 dB. The project's ngspice options use reltol 1e-3.
+
+**An operating point per level made the step testbench slower, not faster.** Each of the 12 operating points fell back to gmin stepping and took about 4 s. One transient per sample that holds each level for 3 ns (about eight filter time constants with the mixer parked) takes 18 s a sample.
+
+**The bias start-up testbench gave no figure for a core that never starts.** The row then failed as missing, which a fault run does not count as a catch. Each case now reports the run's 280 ns as a lower bound when the core never reaches its current.
 
 ## Sequencer
 
