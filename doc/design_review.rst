@@ -122,3 +122,38 @@ The first cut on transistors was read as netlists and testbenches against the re
      - The amplitude DAC is non-linear at ss_1v08_m40c (code 16 gives 0.286 of full scale, code 8 gives 0.150).
      - Not corrected, because the cause is the 0.3 um units' drain-induced barrier lowering in weak inversion (the units' Vsd sits below the reference diode's at code 63 and above it at code 8), and a cascoded reference at the units' Vsd is not cheap. A unit at a fixed Vsd tracks the code within 2.4%.
      - wake_up prints transfer_code32, transfer_code16 and transfer_code8 at every corner for the model.
+
+Review of the changed plan
+--------------------------
+
+The repair of F1, F2 and F6 changed the plan in four places: the full-scale current is halved to 0.5 mA a path by a reference diode of 128 units, the baseband filter moves ahead of the polarity switch (one shunt cap_cmim and one series rppd a path, polarity switch of two 40/0.13 um NMOS at the mixer input), the weight channels of the segment driver become a NAND and an inverter without overlap, and the LO chain is resized for its swing at ss_1v08_m40c. One reviewer who had no part in the design got the requirement and the changed plan alone, worked cases through it by hand and with single-device runs of the kit's models, and reported the findings below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 7 38 30 20
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix or reason for none
+     - Covered by
+   * - C1
+     - high
+     - The changed plan gave the LO chain no sleep state. A self-biased stage held at its trip point draws 72 uA at ff_1v32_85c, so four chains of two stages would draw about 0.58 mA against 20 uA.
+     - The resized chain keeps the power-down of the first cut: a footer opens each stage and a PMOS pulls the stage and, through its feedback resistor, its input to vdd, so no current flows with the LO static or running. The plan now says so.
+     - sleep_current at every corner, with the LO static.
+   * - C2
+     - medium
+     - The output budget's arithmetic was 1 dB low (0.146 mA into 50 ohm is -32.7 dBm, -30.3 dBm at 8 GHz). A raw time-domain peak would also read commutation harmonics, which the transformer passes with more gain, and at ss_1v08_m40c and 8 GHz a 60 ps commutation would leave only about 1 dB of margin.
+     - Budget restated. peak_output already takes one DFT bin, the correlation with the LO over 12 whole periods, so no harmonic enters the figure. Its code is the specification's full scale (amplitude 63, every weight 63). The LO chain's swing at 8 GHz is held by its own row.
+     - peak_output at every corner and LO, and lo_gate_swing.
+   * - C3
+     - medium
+     - Estimated wake-up at low amplitude codes at ss_1v08_m40c: 135 ns at code 16, 261 ns at code 8 and 506 ns at code 4.
+     - None needed for the specification's row, which is at code 63. The wake_up testbench measured 52 ns at code 16 and 76 ns at code 8 at ss_1v08_m40c (commit 3776cd5), well inside the estimate, and the settle count is a register, so a sequence at a low code can wait longer. The datasheet gives wake-up against the code.
+     - wake_up, which prints codes 16 and 8 at every corner.
+   * - C4
+     - low
+     - The unit's current still moves about 30% per volt of Vsd at 0.42 V, so Vsd minus Vdsat above zero does not show that the current is right, and the unit-to-diode ratio moves by 0.97 to 1.08 over corners, which is a gain error of up to 5% against absolute LSBs.
+     - Step error is defined after one best-fit gain, as before, so a gain error common to every level does not count. The staircase itself is measured with the LO running at every corner.
+     - step_error_nominal at every corner, and the peak output's spread over corners.
