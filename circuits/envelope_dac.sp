@@ -35,7 +35,5 @@ xsegment10 vdd vss vbp out sel_out10 sel_dump10 use10_0 use10_1 use10_2 use10_3 
 * near 0.15 V and keeps its gate drive at ss_1v08_m40c.
 xpolarity vdd vss analog_awake polarity filtered bb_p bb_n polarity_switch
 
-* wire estimates, output bus along the array
-cwire_out out vss 30f
 
 .ends envelope_dac

@@ -21,8 +21,5 @@ xinv_p select_n select_p vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=
 xswitch_p bb_p select_p in vss sg13_lv_nmos w=40u l=0.13u ng=8 as=4.75p ad=3.8p ps=28.5u pd=22.8u
 xswitch_n bb_n select_n in vss sg13_lv_nmos w=40u l=0.13u ng=8 as=4.75p ad=3.8p ps=28.5u pd=22.8u
 
-* wire estimates
-cwire_select_p select_p vss 5f
-cwire_select_n select_n vss 5f
 
 .ends polarity_switch

@@ -38,9 +38,5 @@ xsel out sel_out segment segment sg13_lv_pmos w=24u l=0.13u ng=4 as=3.42p ad=2.2
 * matched to the output side so the segment node holds its level when the segment is disabled
 xdump vss sel_dump segment segment sg13_lv_pmos w=24u l=0.13u ng=4 as=3.42p ad=2.28p ps=20.1u pd=13.1u
 
-* wire estimates
-cwire_vbp vbp vss 20f
-cwire_segment segment vss 5f
-cwire_out out vss 10f
 
 .ends subdac

@@ -1,0 +1,33 @@
+# envelope_dac extraction for simulation
+
+# Merge parallel devices of equal size into one instance with m, so that every
+# bit of every segment simulates as one device while keeping the drawn unit
+# width and the wiring capacitance of the whole array.
+
+crashbackups stop
+drc off
+gds read envelope_dac.gds
+cellname rename envelope_dac envelope_dac_drawn
+load envelope_dac_drawn
+select top cell
+flatten envelope_dac
+load envelope_dac
+select top cell
+
+# Make every port label a port of the subcircuit
+port makeall
+
+# Extract capacitance only
+extract do local
+extract no resistance
+extract all
+
+# Write one flat subcircuit with the labelled ports
+ext2spice format ngspice
+ext2spice scale off
+ext2spice hierarchy off
+ext2spice subcircuit top on
+ext2spice cthresh 0
+ext2spice merge conservative
+ext2spice -o envelope_dac.spice
+quit -noprompt
