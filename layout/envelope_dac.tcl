@@ -157,7 +157,7 @@ set steering_x [expr {$array_right + 3.5}]
 # Order segments so that neighbours in time sit apart and pairs k, 10-k mirror
 set row_segment {1 3 0 4 2 5 8 6 10 7 9}
 
-set wide_bits {0.3 0.3 0.5 1 2 4}
+set bit_widths {0.3 0.3 0.5 1 2 4}
 
 # Unit rows, with dummy rows at top and bottom
 for {set b 0} {$b < $bands} {incr b} {
@@ -232,7 +232,7 @@ for {set b 1} {$b < $bands - 1} {incr b} {
 
     set j 0
     for {set bit 0} {$bit < 6} {incr bit} {
-        set w [lindex $wide_bits $bit]
+        set w [lindex $bit_widths $bit]
         foreach side {drop use} {
             set half [expr {0.51 / 2.0 + 0.46}]
             set geometry [device ${side}_${k}_$bit sg13_lv_pmos $w 0.13 1 [expr {$x + $half}] [expr {$band + $device_base + $w / 2.0}]]
