@@ -7,16 +7,27 @@ PULSE_DIR := build/signoff/cruxpulse.sim.pulse/spec/pulse/tt_1v20_25c
 
 include rtl/rtl.mk
 
-.PHONY: all pulse test test-python signoff stimulus-check crossed
+.PHONY: all pulse test test-python signoff stimulus-check layout crossed
 
 all: rtl
 
 # Play the raised-cosine pair on the whole circuit at typical and plot it
-pulse: rtl
+pulse: rtl layout
 	$(SIGNOFF) sim $(CONFIG) pulse --corner tt_1v20_25c
 	$(PYTHON) -m scripts.plot_pulse $(PULSE_DIR)/pulse_record.txt build/pulse.png \
 		--flo 5.6e9 --lo-start 93e-9 --leakage 110e-9 116e-9 \
 		--title "pulse testbench, tt_1v20_25c, 5.6 GHz LO, schematic"
+
+# Draw the I-path envelope DAC and extract it with parallel devices merged
+MAGIC_RC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+
+layout: build/layout/envelope_dac.spice
+
+build/layout/envelope_dac.spice: layout/envelope_dac.tcl layout/extract.tcl
+	mkdir -p build/layout
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGIC_RC) ../../layout/envelope_dac.tcl > draw.log 2>&1
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGIC_RC) ../../layout/extract.tcl > extract.log 2>&1
+	@grep -c "^X" build/layout/envelope_dac.spice | sed 's/^/layout: devices in the merged extraction: /'
 
 # Project tests, then the whole sign-off and the pending list
 test: rtl rtl-test test-python stimulus-check signoff
@@ -30,7 +41,7 @@ stimulus-check:
 	$(PYTHON) scripts/host_stimulus.py build/pulse_host.txt
 	cmp build/pulse_host.txt tests/cases/pulse_host.txt
 
-signoff: rtl
+signoff: rtl layout
 	@for config in signoff/*.toml; do \
 		case $$config in *.limits.toml|signoff/_*) continue ;; esac; \
 		echo "signoff run $$config"; \
@@ -43,6 +54,6 @@ signoff: rtl
 CROSSED_CORNERS := ss_1v08_85c,ff_1v32_m40c,ff_1v08_85c,ss_1v32_m40c,ss_1v08_m40c_passives_fast,ff_1v32_85c_passives_slow,ff_1v32_85c_vddd_1v08,ss_1v08_m40c_vddd_1v32
 CROSSED_BENCHES := bias_startup wake_up peak_output step_nominal lo_startup lo_stability sleep_current
 JOBS ?= 4
-crossed: rtl
+crossed: rtl layout
 	-$(SIGNOFF) sim corners/crossed.toml $(CROSSED_BENCHES) --corner $(CROSSED_CORNERS) -j $(JOBS) --out build/crossed
 	$(PYTHON) scripts/crossed_report.py build/crossed "make crossed" > doc/crossed_corners.md
