@@ -66,6 +66,10 @@ Each entry is a failure met while the design was built, with its cause and its f
 
 **The bias start-up testbench gave no figure for a core that never starts.** The row then failed as missing, which a fault run does not count as a catch. Each case now reports the run's 280 ns as a lower bound when the core never reaches its current.
 
+**ngspice lowered trtol to 1 for the whole pulse testbench.** Any deck with XSPICE devices gets trtol 1, which doubled the testbench's timepoints. The configuration sets xtrtol to 7 for every run. Both settings were run once at tt_1v20_25c on commit 206b309: 20.3 CPU-minutes against 41.3, a shape error of 1.932 % against 1.892 %, a peak of 5.93 against 5.99 mV, a Y lead of 89.8 against 90.0 degrees and 4.98 against 4.96 mW.
+
+**Phase states of 3.5 ns read the previous state's tail.** With each state cut from 5 ns to 3.5 ns, the path switched off one state before still carried about 5% of its current when the next window opened (the baseband filter's time constant is near 0.6 ns), and the phase error at tt_1v20_25c and 8 GHz read 2.6 degrees against 0.97. The states stay at 5 ns.
+
 ## Sequencer
 
 **A single 4:1 read multiplexer stage left +0.05 ns of setup slack at fan-out 1 and went negative with fan-out.** It became two 2:1 stages on edges 1 and 2.
