@@ -65,46 +65,46 @@ vreplica_i replica_drain_i 0 {vdd/2}
 vreplica_q replica_drain_q 0 {vdd/2}
 
 .save @n.xreplica_i.nsg13_lv_pmos[vdss] @n.xreplica_q.nsg13_lv_pmos[vdss] v(xdut.xcore.xpath_i.filtered) v(xdut.xcore.mix_ip) v(xdut.xcore.xpath_q.filtered) v(xdut.xcore.mix_qp)
-.save v(xdut.xcore.xpath_i.xdac.xsegment0.unit3)
-.save v(xdut.xcore.xpath_i.xdac.xsegment0.unit4)
-.save v(xdut.xcore.xpath_i.xdac.xsegment0.unit5)
-.save v(xdut.xcore.xpath_i.xdac.xsegment5.unit3)
-.save v(xdut.xcore.xpath_i.xdac.xsegment5.unit4)
-.save v(xdut.xcore.xpath_i.xdac.xsegment5.unit5)
-.save v(xdut.xcore.xpath_i.xdac.xsegment10.unit3)
-.save v(xdut.xcore.xpath_i.xdac.xsegment10.unit4)
-.save v(xdut.xcore.xpath_i.xdac.xsegment10.unit5)
-.save v(xdut.xcore.xpath_q.xdac.xsegment0.unit3)
-.save v(xdut.xcore.xpath_q.xdac.xsegment0.unit4)
-.save v(xdut.xcore.xpath_q.xdac.xsegment0.unit5)
-.save v(xdut.xcore.xpath_q.xdac.xsegment5.unit3)
-.save v(xdut.xcore.xpath_q.xdac.xsegment5.unit4)
-.save v(xdut.xcore.xpath_q.xdac.xsegment5.unit5)
-.save v(xdut.xcore.xpath_q.xdac.xsegment10.unit3)
-.save v(xdut.xcore.xpath_q.xdac.xsegment10.unit4)
-.save v(xdut.xcore.xpath_q.xdac.xsegment10.unit5)
-.meas tran drain_i0_3 max v(xdut.xcore.xpath_i.xdac.xsegment0.unit3) from=22n to={22n+12/flo}
-.meas tran drain_i0_4 max v(xdut.xcore.xpath_i.xdac.xsegment0.unit4) from=22n to={22n+12/flo}
-.meas tran drain_i0_5 max v(xdut.xcore.xpath_i.xdac.xsegment0.unit5) from=22n to={22n+12/flo}
-.meas tran drain_i5_3 max v(xdut.xcore.xpath_i.xdac.xsegment5.unit3) from=22n to={22n+12/flo}
-.meas tran drain_i5_4 max v(xdut.xcore.xpath_i.xdac.xsegment5.unit4) from=22n to={22n+12/flo}
-.meas tran drain_i5_5 max v(xdut.xcore.xpath_i.xdac.xsegment5.unit5) from=22n to={22n+12/flo}
-.meas tran drain_i10_3 max v(xdut.xcore.xpath_i.xdac.xsegment10.unit3) from=22n to={22n+12/flo}
-.meas tran drain_i10_4 max v(xdut.xcore.xpath_i.xdac.xsegment10.unit4) from=22n to={22n+12/flo}
-.meas tran drain_i10_5 max v(xdut.xcore.xpath_i.xdac.xsegment10.unit5) from=22n to={22n+12/flo}
+.save v(xdut.xcore.xpath_i.xdac.xsegment0_unit3)
+.save v(xdut.xcore.xpath_i.xdac.xsegment0_unit4)
+.save v(xdut.xcore.xpath_i.xdac.xsegment0_unit5)
+.save v(xdut.xcore.xpath_i.xdac.xsegment5_unit3)
+.save v(xdut.xcore.xpath_i.xdac.xsegment5_unit4)
+.save v(xdut.xcore.xpath_i.xdac.xsegment5_unit5)
+.save v(xdut.xcore.xpath_i.xdac.xsegment10_unit3)
+.save v(xdut.xcore.xpath_i.xdac.xsegment10_unit4)
+.save v(xdut.xcore.xpath_i.xdac.xsegment10_unit5)
+.save v(xdut.xcore.xpath_q.xdac.xsegment0_unit3)
+.save v(xdut.xcore.xpath_q.xdac.xsegment0_unit4)
+.save v(xdut.xcore.xpath_q.xdac.xsegment0_unit5)
+.save v(xdut.xcore.xpath_q.xdac.xsegment5_unit3)
+.save v(xdut.xcore.xpath_q.xdac.xsegment5_unit4)
+.save v(xdut.xcore.xpath_q.xdac.xsegment5_unit5)
+.save v(xdut.xcore.xpath_q.xdac.xsegment10_unit3)
+.save v(xdut.xcore.xpath_q.xdac.xsegment10_unit4)
+.save v(xdut.xcore.xpath_q.xdac.xsegment10_unit5)
+.meas tran drain_i0_3 max v(xdut.xcore.xpath_i.xdac.xsegment0_unit3) from=22n to={22n+12/flo}
+.meas tran drain_i0_4 max v(xdut.xcore.xpath_i.xdac.xsegment0_unit4) from=22n to={22n+12/flo}
+.meas tran drain_i0_5 max v(xdut.xcore.xpath_i.xdac.xsegment0_unit5) from=22n to={22n+12/flo}
+.meas tran drain_i5_3 max v(xdut.xcore.xpath_i.xdac.xsegment5_unit3) from=22n to={22n+12/flo}
+.meas tran drain_i5_4 max v(xdut.xcore.xpath_i.xdac.xsegment5_unit4) from=22n to={22n+12/flo}
+.meas tran drain_i5_5 max v(xdut.xcore.xpath_i.xdac.xsegment5_unit5) from=22n to={22n+12/flo}
+.meas tran drain_i10_3 max v(xdut.xcore.xpath_i.xdac.xsegment10_unit3) from=22n to={22n+12/flo}
+.meas tran drain_i10_4 max v(xdut.xcore.xpath_i.xdac.xsegment10_unit4) from=22n to={22n+12/flo}
+.meas tran drain_i10_5 max v(xdut.xcore.xpath_i.xdac.xsegment10_unit5) from=22n to={22n+12/flo}
 .meas tran highest_drain_i param='max(max(max(max(max(max(max(max(drain_i0_3,drain_i0_4),drain_i0_5),drain_i5_3),drain_i5_4),drain_i5_5),drain_i10_3),drain_i10_4),drain_i10_5)'
 .meas tran vdsat_i avg @n.xreplica_i.nsg13_lv_pmos[vdss] from=22n to={22n+12/flo}
 .meas tran headroom_i param='vdd - highest_drain_i - vdsat_i'
 .meas tran switch_drop_i avg par('v(xdut.xcore.xpath_i.filtered) - v(xdut.xcore.mix_ip)') from=22n to={22n+12/flo}
-.meas tran drain_q0_3 max v(xdut.xcore.xpath_q.xdac.xsegment0.unit3) from={t_swap+9n} to={t_swap+9n+12/flo}
-.meas tran drain_q0_4 max v(xdut.xcore.xpath_q.xdac.xsegment0.unit4) from={t_swap+9n} to={t_swap+9n+12/flo}
-.meas tran drain_q0_5 max v(xdut.xcore.xpath_q.xdac.xsegment0.unit5) from={t_swap+9n} to={t_swap+9n+12/flo}
-.meas tran drain_q5_3 max v(xdut.xcore.xpath_q.xdac.xsegment5.unit3) from={t_swap+9n} to={t_swap+9n+12/flo}
-.meas tran drain_q5_4 max v(xdut.xcore.xpath_q.xdac.xsegment5.unit4) from={t_swap+9n} to={t_swap+9n+12/flo}
-.meas tran drain_q5_5 max v(xdut.xcore.xpath_q.xdac.xsegment5.unit5) from={t_swap+9n} to={t_swap+9n+12/flo}
-.meas tran drain_q10_3 max v(xdut.xcore.xpath_q.xdac.xsegment10.unit3) from={t_swap+9n} to={t_swap+9n+12/flo}
-.meas tran drain_q10_4 max v(xdut.xcore.xpath_q.xdac.xsegment10.unit4) from={t_swap+9n} to={t_swap+9n+12/flo}
-.meas tran drain_q10_5 max v(xdut.xcore.xpath_q.xdac.xsegment10.unit5) from={t_swap+9n} to={t_swap+9n+12/flo}
+.meas tran drain_q0_3 max v(xdut.xcore.xpath_q.xdac.xsegment0_unit3) from={t_swap+9n} to={t_swap+9n+12/flo}
+.meas tran drain_q0_4 max v(xdut.xcore.xpath_q.xdac.xsegment0_unit4) from={t_swap+9n} to={t_swap+9n+12/flo}
+.meas tran drain_q0_5 max v(xdut.xcore.xpath_q.xdac.xsegment0_unit5) from={t_swap+9n} to={t_swap+9n+12/flo}
+.meas tran drain_q5_3 max v(xdut.xcore.xpath_q.xdac.xsegment5_unit3) from={t_swap+9n} to={t_swap+9n+12/flo}
+.meas tran drain_q5_4 max v(xdut.xcore.xpath_q.xdac.xsegment5_unit4) from={t_swap+9n} to={t_swap+9n+12/flo}
+.meas tran drain_q5_5 max v(xdut.xcore.xpath_q.xdac.xsegment5_unit5) from={t_swap+9n} to={t_swap+9n+12/flo}
+.meas tran drain_q10_3 max v(xdut.xcore.xpath_q.xdac.xsegment10_unit3) from={t_swap+9n} to={t_swap+9n+12/flo}
+.meas tran drain_q10_4 max v(xdut.xcore.xpath_q.xdac.xsegment10_unit4) from={t_swap+9n} to={t_swap+9n+12/flo}
+.meas tran drain_q10_5 max v(xdut.xcore.xpath_q.xdac.xsegment10_unit5) from={t_swap+9n} to={t_swap+9n+12/flo}
 .meas tran highest_drain_q param='max(max(max(max(max(max(max(max(drain_q0_3,drain_q0_4),drain_q0_5),drain_q5_3),drain_q5_4),drain_q5_5),drain_q10_3),drain_q10_4),drain_q10_5)'
 .meas tran vdsat_q avg @n.xreplica_q.nsg13_lv_pmos[vdss] from={t_swap+9n} to={t_swap+9n+12/flo}
 .meas tran headroom_q param='vdd - highest_drain_q - vdsat_q'

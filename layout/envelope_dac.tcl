@@ -30,6 +30,12 @@ proc pin {name layer x y} {
     port make
 }
 
+# Name an inner net for the testbenches' probes, as the schematic's flattened name
+proc probe {name layer x y} {
+    box [grid $x]um [grid $y]um [grid $x]um [grid $y]um
+    label $name c $layer
+}
+
 # Draw a well or substrate tap, its contacts inset from the diffusion edge
 proc tap {type x1 y1 x2 y2} {
     set diffusion [expr {$type eq "nsc" ? "nsd" : "psd"}]
@@ -282,6 +288,13 @@ for {set b 1} {$b < $bands - 1} {incr b} {
         channel_track bit_${k}_$bit $band [expr {1 + $bit}]
     }
     channel_track segment_$k $band 7
+
+    # Name the unit drains and the segment node, which the headroom testbench reads
+    for {set bit 0} {$bit < 6} {incr bit} {
+        set low [tcl::mathfunc::min {*}$reach(bit_${k}_$bit)]
+        probe xsegment${k}_unit$bit metal2 $low [track_y $band [expr {1 + $bit}]]
+    }
+    probe xsegment${k}_segment metal2 [tcl::mathfunc::min {*}$reach(segment_$k)] [track_y $band 7]
     set spine_x [expr {$x + 1.0}]
     set vss_x $spine_x
     set out_x [expr {$spine_x + 1.5}]

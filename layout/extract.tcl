@@ -14,8 +14,15 @@ flatten envelope_dac
 load envelope_dac
 select top cell
 
-# Make every port label a port of the subcircuit
+# Make every port label a port of the subcircuit, but keep the inner net names
+# of the unit drains and segment nodes as plain labels
 port makeall
+for {set k 0} {$k < 11} {incr k} {
+    foreach net {unit0 unit1 unit2 unit3 unit4 unit5 segment} {
+        findlabel xsegment${k}_$net
+        port remove
+    }
+}
 
 # Extract capacitance only
 extract do local
