@@ -15,13 +15,14 @@ Rawake awake_source analog_awake 1k
 Renable vddd lo_enable 1k
 
 * Chain under test, with both feedback loops opened by probes
-* Each probe is a 0 V source in series with the loop and a current source at
-* its return side, used one at a time for Middlebrook's double injection
-Xchain vdd 0 lo_p analog_awake lo_enable gate_p input_return input driver_return driver lo_chain
-Vprobe_input input input_return dc 0 ac 0
-Iprobe_input 0 input_return dc 0 ac 0
-Vprobe_driver driver driver_return dc 0 ac 0
-Iprobe_driver 0 driver_return dc 0 ac 0
+* Each probe is a 0 V source between a stage output and the return end of its
+* feedback resistors, and a current source into the stage output, used one at
+* a time for Middlebrook's double injection
+Xchain vdd 0 lo_p analog_awake lo_enable gate_p stage_return stage gate_return lo_chain
+Vprobe_input stage_return stage dc 0 ac 0
+Iprobe_input 0 stage dc 0 ac 0
+Vprobe_driver gate_return gate_p dc 0 ac 0
+Iprobe_driver 0 gate_p dc 0 ac 0
 
 * Opposite chain and the mixer as the real load
 Xbuffer_n vdd 0 lo_n analog_sleep analog_awake lo_enable gate_n lo_buffer
@@ -34,12 +35,12 @@ Rload rf_out 0 50
 
 .control
 op
-echo "lo_stability: input stage biased at $&v(input) V, driver at $&v(driver) V"
+echo "lo_stability: input stage output at $&v(stage) V, driver output at $&v(gate_p) V"
 
 * Input stage loop, voltage then current injection
 alter Vprobe_input ac = 1
 ac dec 40 1e5 1e11
-let tv_input = -v(input_return)/v(input)
+let tv_input = -v(stage)/v(stage_return)
 alter Vprobe_input ac = 0
 alter Iprobe_input ac = 1
 ac dec 40 1e5 1e11
@@ -49,7 +50,7 @@ alter Iprobe_input ac = 0
 * Driver loop, voltage then current injection
 alter Vprobe_driver ac = 1
 ac dec 40 1e5 1e11
-let tv_driver = -v(driver_return)/v(driver)
+let tv_driver = -v(gate_p)/v(gate_return)
 alter Vprobe_driver ac = 0
 alter Iprobe_driver ac = 1
 ac dec 40 1e5 1e11
@@ -58,16 +59,20 @@ let ti_driver = (1 + i(Vprobe_driver))/(-i(Vprobe_driver))
 * Combine each pair into the loop gain and find its unity crossing
 let frequencies = real(frequency)
 let points = length(frequencies)
-foreach loop input driver
-  if $loop eq input
+let loop_index = 0
+repeat 2
+  if loop_index = 0
     let tv = ac1.tv_input
     let ti = ac2.ti_input
+    set loop = input
     set unity_name = input_unity_mhz
   else
     let tv = ac3.tv_driver
     let ti = ac4.ti_driver
+    set loop = driver
     set unity_name = driver_unity_mhz
   end
+  let loop_index = loop_index + 1
   let gain = (tv*ti - 1)/(tv + ti + 2)
   let magnitude = mag(gain)
   let phase = cph(gain)*180/pi

@@ -57,19 +57,30 @@ let first_good = -1
 let good = 0
 let bad = 0
 let tail_start = stop - 10n
+let tail_middle = stop - 5n
 let tail_good = 0
 let tail_duty = 0
-let tail_low = vdd_cs
-let tail_high = 0
+let early_low = vdd_cs
+let early_high = 0
+let late_low = vdd_cs
+let late_high = 0
 while index < points
   let before = level[index-1]
   let after = level[index]
-  if times[index] > tail_start
-    if after < tail_low
-      let tail_low = after
+  if times[index] > tail_start and times[index] <= tail_middle
+    if after < early_low
+      let early_low = after
     end
-    if after > tail_high
-      let tail_high = after
+    if after > early_high
+      let early_high = after
+    end
+  end
+  if times[index] > tail_middle
+    if after < late_low
+      let late_low = after
+    end
+    if after > late_high
+      let late_high = after
     end
   end
   if before < threshold and after >= threshold
@@ -106,10 +117,33 @@ if first_good > 0 and tail_good >= tail_expected
   let duty_pct = 100*tail_duty/tail_good
   echo "startup_ns = $&startup_ns"
   echo "settled_duty_pct = $&duty_pct"
-  echo "gate_low_v = $&tail_low"
-  echo "gate_high_v = $&tail_high"
 else
   echo "lo_startup: the duty cycle did not settle within the run"
+end
+
+* Report the swing only if both halves of the last 10 ns agree within 1% of vdd
+let tail_low = early_low
+if late_low < early_low
+  let tail_low = late_low
+end
+let tail_high = early_high
+if late_high > early_high
+  let tail_high = late_high
+end
+let low_drift = abs(late_low - early_low)/vdd_cs
+let high_drift = abs(late_high - early_high)/vdd_cs
+let drift_pct = 100*low_drift
+if high_drift > low_drift
+  let drift_pct = 100*high_drift
+end
+echo "lo_startup: gate from $&tail_low to $&tail_high V, halves differ by $&drift_pct % of vdd"
+if tail_good >= tail_expected and low_drift < 0.01 and high_drift < 0.01
+  let gate_swing_pct = 100*(tail_high - tail_low)/vdd_cs
+  echo "gate_low_v = $&tail_low"
+  echo "gate_high_v = $&tail_high"
+  echo "gate_swing_pct = $&gate_swing_pct"
+else
+  echo "lo_startup: the gate swing did not settle within the run"
 end
 .endc
 
