@@ -126,7 +126,7 @@ The first cut on transistors was read as netlists and testbenches against the re
 Review of the changed plan
 --------------------------
 
-The repair of F1, F2 and F6 changed the plan in four places: the full-scale current is halved to 0.5 mA a path by a reference diode of 128 units, the baseband filter moves ahead of the polarity switch (one shunt cap_cmim and one series rppd a path, polarity switch of two 40/0.13 um NMOS at the mixer input), the weight channels of the segment driver become a NAND and an inverter without overlap, and the LO chain is resized for its swing at ss_1v08_m40c. One reviewer who had no part in the design got the requirement and the changed plan alone, worked cases through it by hand and with single-device runs of the kit's models, and reported the findings below.
+The repair of F1, F2 and F6 changed the plan in four places: the full-scale current is halved to 0.5 mA a path by a reference diode of 128 units, the baseband filter moves ahead of the polarity switch (one shunt cap_cmim and one series rppd a path, polarity switch of two 40/0.13 um NMOS at the mixer input), the weight channels of the segment driver become a NAND and an inverter without overlap, and the LO chain is resized for its swing at ss_1v08_m40c. One reviewer who had no part in the design got the requirement and the changed plan alone, worked cases through it by hand and with single-device runs of the kit's models, and reported the findings below. The review ran while the first of these changes went into the circuits, and none of its findings asked for a change to them.
 
 .. list-table::
    :header-rows: 1
@@ -157,3 +157,28 @@ The repair of F1, F2 and F6 changed the plan in four places: the full-scale curr
      - The unit's current still moves about 30% per volt of Vsd at 0.42 V, so Vsd minus Vdsat above zero does not show that the current is right, and the unit-to-diode ratio moves by 0.97 to 1.08 over corners, which is a gain error of up to 5% against absolute LSBs.
      - Step error is defined after one best-fit gain, as before, so a gain error common to every level does not count. The staircase itself is measured with the LO running at every corner.
      - step_error_nominal at every corner, and the peak output's spread over corners.
+
+Review of the changed LO chain
+------------------------------
+
+The LO chain's split-gate bias (plan change 4) was fixed while it was being tried, so its review came after the first runs of it, not before. One reviewer who had no part in the design got the requirement and a description of the changed chain alone, rebuilt one chain from that description in ngspice with the kit's models, and reported the findings below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 7 38 30 20
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix or reason for none
+     - Covered by
+   * - L1
+     - high
+     - The description switched off only the two bias branches in sleep. If the trip-point replica or the NMOS steal device kept a source at vss, the replica node floats to vdd in sleep, the steal device pulls bias_n down and each chain draws 99 uA at tt and 120 uA at ff_1v32_85c, or a replica without a footer draws 20 uA a chain at ff.
+     - The netlist already has the fix: the replica's NMOS and the NMOS steal device sit on the bias footer, and every bias branch is open in sleep. The reviewer's rebuild wired that way draws 0.13 uA a chain at ff_1v32_85c.
+     - sleep_current at every corner, with the LO static.
+   * - L2
+     - low
+     - The steal devices do not bring the gate biases back to the trip point at tt, and at ff_1v32_85c the biases cross to the wrong side of it by about 0.04 V, because the steal current moves faster with the corner than the 11 kohm feeds. A chain draws about 1.36 mW at tt and 5.6 GHz in the rebuild, against the planned 1.2 mW.
+     - None in the circuit, because the swing holds at every corner (at least 91% of vdd at 8 GHz) and the whole macro stays well inside its 10 mW limit. The chain's power is 1.22 mW at tt and 5.6 GHz in the project's own run.
+     - lo_gate_swing at every corner and LO, and active_power at tt.

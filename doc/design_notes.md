@@ -52,7 +52,41 @@ Each entry is a failure met while the design was built, with its cause and its f
 
 **An 80 kohm feedback resistor with the large coupling capacitor started too slowly.** Start-up ran past the 30 ns window at ss. The feedback is now about 10 kohm.
 
-**At ss_1v08_m40c the mixer gate no longer swings rail to rail above about 5 GHz.** It swings 0.18 to 0.82 V at 5.6 GHz and 0.36 to 0.67 V at 8 GHz, because the inverters sit near threshold with a small-signal gain of about 0.4 at 8 GHz. The duty cycle still passes. This is open. In the sign-off run it costs peak_output at 8 GHz (-42.6 dBm), phase_error at 5.6 and 8 GHz (7.5 and 57.7 degrees) and the pulse shape (16.7 %), all at ss_1v08_m40c.
+**At ss_1v08_m40c the mixer gate no longer swung rail to rail above about 5 GHz.** It swung 0.18 to 0.82 V at 5.6 GHz and 0.36 to 0.67 V at 8 GHz, because a self-biased inverter sits at its trip point there with both devices near threshold (about 1.5 uA/um) and its gain at 8 GHz was about 0.4. In the first cut's sign-off run it cost peak_output at 8 GHz (-42.6 dBm), phase_error at 5.6 and 8 GHz (7.5 and 57.7 degrees) and the pulse shape (16.7 %), all at ss_1v08_m40c. Each stage now drives its NMOS and PMOS gates through separate cap_cmim capacitors, biased apart from a small generator in each chain, and the gate swings -0.01 to 0.98 V at ss_1v08_m40c and 8 GHz. The attempts on the way follow.
+
+**Resizing the self-biased chain topped out at 40 to 50% of vdd at ss_1v08_m40c and 8 GHz.** Wider stages, larger coupling and footers five times the stage's NMOS did not raise the gain of a self-loaded stage, and larger input stages pushed the duty cycle down to 20 to 35%.
+
+**A DC-coupled driver stuck at vdd at ss_1v08_m40c.** The input stage's output centred about 60 mV below the driver's trip point. Every stage keeps its AC coupling and its own feedback.
+
+**A third stage did worse than two.** It reached 48% of vdd at ss_1v08_m40c and 8 GHz.
+
+**A fixed resistor-fed gate bias wasted current at tt and ff.** It gave 80 to 87% of vdd at ss but 1.35 to 1.45 mW a chain at tt, because the biases stayed near 0.65 to 0.7 V at every corner. A trip-point replica now takes most of the diode current at tt and ff.
+
+**A stronger replica starved the fast corner.** It pulled the NMOS bias at ff_1v32_85c to 0.40 V and the swing at 8 GHz to 76% of vdd, to save 0.035 mW.
+
+**Long-channel bias devices did not track the stages.** L of 0.5 um was tried to cut their mismatch, but their threshold does not follow the 0.13 um stages and the swing fell to 38 to 56%.
+
+**The split-gate chain nearly doubled the quadrature spread under mismatch.** The I to Q phase at 8 GHz spreads with a sigma of 1.49 degrees over 30 samples at tt, against 0.86 for the first chain, and most of it comes from the small bias devices (0.70 degrees with their mismatch switched off). The worst of the 30 samples is 4.05 degrees, inside the 5 degree row.
+
+**The fixture's quadrature LO held the Q pins at 0.4 V before it started.** The coupling capacitors took over 10 ns to shed that step at ss_1v08_m40c, so the quadrature testbench starts Q at zero and I a quarter period later.
+
+## Layout
+
+**Gate stubs left Metal1 notches (1,710 M1.b errors).** A 0.26 um stub under a 0.29 um via left 0.055 um notches. Every stub is now as wide as its via.
+
+**Short gate stubs fell below the Metal2 minimum area (11 M2.d errors).** Every stub is now at least 0.6 um long.
+
+**Taps painted as Magic contact types broke Cnt.c and Cnt.g2.** Such a tap gets no diffusion or pSD enclosure of its contacts. The diffusion is painted 0.1 um larger and the contact inset.
+
+**Units sat more than 20 um from a well tap (722 LU.a errors).** A tap strip runs along every unit row, and each steering well has a second tap at its far end.
+
+**The analog configuration judged the reference blocks as undrawn cells.** With the bias and amplitude DAC listed as cells, the array row failed as having no layout. Only envelope_dac is a cell there, and its testbench includes the other schematics itself.
+
+**Magic's ntap types write nBuLay under the whole well.** The script draws the well taps with nsd and nsc instead.
+
+**The extracted array held 1,087 devices against 228 in the schematic.** Every unit and dummy stayed its own device, which would have added about 1,700 MOSFETs to the whole-circuit testbench. The project extracts the array itself with parallel devices merged (Magic's ext2spice merge conservative), which keeps the drawn unit width, the wiring capacitance and one mismatch draw per bit scaled by its area, and the sign-off accepts it as matching the schematic.
+
+**The merged extraction named the inner nets after their coordinates.** The headroom testbench could then not read the unit drains. The script labels each unit drain and segment node with the schematic's flattened name, and the extraction keeps those labels as plain net names, not ports.
 
 ## Testbenches and measurement
 
