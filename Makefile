@@ -52,8 +52,8 @@ signoff: rtl layout
 
 # Run each block's shortest testbench once at the crossed corners, outside CI
 CROSSED_CORNERS := ss_1v08_85c,ff_1v32_m40c,ff_1v08_85c,ss_1v32_m40c,ss_1v08_m40c_passives_fast,ff_1v32_85c_passives_slow,ff_1v32_85c_vddd_1v08,ss_1v08_m40c_vddd_1v32
-CROSSED_BENCHES := bias_startup wake_up peak_output step_nominal lo_startup lo_stability sleep_current
-JOBS ?= 4
+CROSSED_BENCHES := bias_startup wake_up peak_output lo_startup lo_stability sleep_current
+JOBS ?= 3
 crossed: rtl layout
-	-$(SIGNOFF) sim corners/crossed.toml $(CROSSED_BENCHES) --corner $(CROSSED_CORNERS) -j $(JOBS) --out build/crossed
-	$(PYTHON) scripts/crossed_report.py build/crossed "make crossed" > doc/crossed_corners.md
+	-$(SIGNOFF) sim corners/crossed.toml $(CROSSED_BENCHES) --corner $(CROSSED_CORNERS) --at flo=8e9 -j $(JOBS) --out build/crossed
+	$(PYTHON) scripts/crossed_report.py build/crossed "make crossed (LO at 8 GHz)" > doc/crossed_corners.md

@@ -222,6 +222,16 @@ pin vdd metal1 [expr {($tie_left + $tie_right) / 2.0}] [expr {$well_bottom + 0.6
 
 # Steering pairs of each segment at the row end, in their own well on the segment node
 set right_edge 0
+# Tie a steering well to its segment node's track
+proc well_tie {x band k} {
+    global device_base
+    tap nsc $x [expr {$band + $device_base}] [expr {$x + 0.5}] [expr {$band + $device_base + 1.0}]
+    set ty [track_y $band 7]
+    rect metal1 [expr {$x + 0.12}] $ty [expr {$x + 0.38}] [expr {$band + $device_base + 0.5}]
+    via via1 [expr {$x + 0.25}] $ty
+    touch segment_$k [expr {$x + 0.25}]
+}
+
 set spines {}
 for {set b 1} {$b < $bands - 1} {incr b} {
     set band [expr {$b * $band_pitch}]
@@ -229,11 +239,7 @@ for {set b 1} {$b < $bands - 1} {incr b} {
     set x $steering_x
 
     # Tie the well to the segment node
-    tap nsc $x [expr {$band + $device_base}] [expr {$x + 0.5}] [expr {$band + $device_base + 1.0}]
-    set ty [track_y $band 7]
-    rect metal1 [expr {$x + 0.12}] $ty [expr {$x + 0.38}] [expr {$band + $device_base + 0.5}]
-    via via1 [expr {$x + 0.25}] $ty
-    touch segment_$k [expr {$x + 0.25}]
+    well_tie $x $band $k
     set x [expr {$x + 1.5}]
 
     set j 0
@@ -275,11 +281,7 @@ for {set b 1} {$b < $bands - 1} {incr b} {
 
     # Tie the far end of the well too
     set x [expr {$x + 0.7}]
-    tap nsc $x [expr {$band + $device_base}] [expr {$x + 0.5}] [expr {$band + $device_base + 1.0}]
-    set ty [track_y $band 7]
-    rect metal1 [expr {$x + 0.12}] $ty [expr {$x + 0.38}] [expr {$band + $device_base + 0.5}]
-    via via1 [expr {$x + 0.25}] $ty
-    touch segment_$k [expr {$x + 0.25}]
+    well_tie $x $band $k
     set x [expr {$x + 0.8}]
     rect nwell [expr {$steering_x - 0.5}] [expr {$band + $device_base - 0.5}] [expr {$x + 0.2}] [expr {$band + $device_base + 6.9}]
 
