@@ -120,7 +120,7 @@ The first cut on transistors was read as netlists and testbenches against the re
    * - F7
      - low
      - The amplitude DAC is non-linear at ss_1v08_m40c (code 16 gives 0.286 of full scale, code 8 gives 0.150).
-     - Not corrected, because the cause is the 0.3 um units' drain-induced barrier lowering in weak inversion (the units' Vsd sits below the reference diode's at code 63 and above it at code 8), and a cascoded reference at the units' Vsd is not cheap. A unit at a fixed Vsd tracks the code within 2.4%.
+     - Not corrected, because the cause is the 0.3 um units' drain-induced barrier lowering in weak inversion (the units' Vsd sits below the reference diode's at code 63 and above it at code 8), and a cascoded reference at the units' Vsd is not cheap. A unit at a fixed Vsd tracks the code within 2.4%. The drawn array, whose units are 0.5 um devices like the diode's, gives 0.519, 0.264 and 0.134 at ss_1v08_m40c.
      - wake_up prints transfer_code32, transfer_code16 and transfer_code8 at every corner for the model.
 
 Review of the changed plan

@@ -1,60 +1,76 @@
 # cruxpulse
 
-cruxpulse is an XY pulse modulator hard macro in IHP SG13G2 for one transmon qubit. It plays a stored envelope as a staircase of baseband current on an I and a Q path, upconverts both paths with passive mixers, and sums them in a transformer into a shaped 4 to 8 GHz burst on a 50 ohm line. The envelope comes from a symmetric segmented DAC: each path holds 11 current sub-DACs whose 6-bit weights are the derivative of the wanted envelope, and a sequencer enables one sub-DAC per 1 GHz clock edge and disables them in reverse order. The macro runs from 1.08 to 1.32 V on sg13_lv devices between -40 and 85 C, and it sleeps between gate sequences.
+cruxpulse is an XY pulse modulator hard macro in IHP SG13G2 for one transmon qubit. It plays a stored envelope as a staircase of baseband current on an I and a Q path, upconverts both paths with passive mixers, and sums them in a transformer into a shaped 4 to 8 GHz burst on a 50 ohm line. The envelope comes from a symmetric segmented DAC: each path holds 11 current sub-DACs whose 6-bit weights are the derivative of the wanted envelope, and a sequencer enables one sub-DAC per 1 GHz clock edge and disables them in reverse order. A path carries 0.5 mA at full scale. The macro runs from 1.08 to 1.32 V on sg13_lv devices between -40 and 85 C, and it sleeps between gate sequences.
 
 ```
              segment_enable_i/q[10:0], weight[65:0]
  sequencer ------------------------------> segment_driver x11 (vdd)
  (logic, vddd)                                     | steering gates
-  amplitude_i -> amplitude_dac -> vbp_i -> envelope_dac (I) -> baseband_filter -> mixer (I) --+
-  amplitude_q -> amplitude_dac -> vbp_q -> envelope_dac (Q) -> baseband_filter -> mixer (Q) --+
-  power_down  -> bias -> ibias_i, ibias_q, analog_awake                                        |
-  lo_ip, lo_in, lo_qp, lo_qn -> lo_buffer x4 (lo_enable) -> mixer gates                        v
+  amplitude_i -> amplitude_dac -> vbp_i -> envelope_dac (I) -> baseband_filter -> polarity switch -> mixer (I) --+
+  amplitude_q -> amplitude_dac -> vbp_q -> envelope_dac (Q) -> baseband_filter -> polarity switch -> mixer (Q) --+
+  power_down  -> bias -> ibias_i, ibias_q, analog_awake                                                          |
+  lo_ip, lo_in, lo_qp, lo_qn -> lo_buffer x4 (lo_enable) -> mixer gates                                          v
                                        transformer (centre-tapped, k 0.7, Q 10) -> rf_out -> 50 ohm
 ```
 
+The polarity switch is drawn inside envelope_dac, and the baseband filter sits between the DAC output and the switch.
+
 ## Results
 
-Every figure below is a schematic simulation with junction areas and estimated wire loads. No block is drawn yet, so no figure is extracted, and the real-number model is not built yet. The limits are the specification's.
+The figures below come from one run of `.ci/run` in a clean clone of commit b853dce, which ran `signoff run` on both configurations in signoff/. The circuits, layout and testbenches are unchanged since, apart from a rewrite of the layout script that gives the same extraction. The limits are the specification's. The typical column is tt_1v20_25c, and the worst column is the worst over tt_1v20_25c, ss_1v08_m40c and ff_1v32_85c (and over the LO frequencies and mismatch samples where the row has them). The margin is the worst figure's distance from the limit. The I-path array is drawn, so every testbench simulates its extraction (with parallel units merged); every other block is a schematic with junction areas and estimated wire loads. The real-number model is not built yet.
 
-The figures come from one run, `signoff run signoff/cruxpulse.toml` on commit 06dda8d, whose circuits and testbenches are unchanged since. The typical column is tt_1v20_25c. The worst column is the worst over tt_1v20_25c, ss_1v08_m40c and ff_1v32_85c, and over the mismatch samples where the row has them.
+| Row | Limit | Typical | Worst, where | Margin | Netlist | Status |
+|---|---|---|---|---|---|---|
+| Whole circuit at typical, shape error of the raised-cosine X then Y pair (pulse_typical) | at most 5 % | 2.18 % | tt only | 2.82 % | extracted array | met |
+| Whole circuit at every corner, shape error (pulse_corners) | at most 5 % | 2.18 % | 2.57 %, ff_1v32_85c | 2.43 % | extracted array | met |
+| Carrier lead of Y over X in the pulse testbench | 90 deg | 89.66 deg | 89.66 to 90.50 deg | | extracted array | printed |
+| Peak output at full scale into 50 ohm, 4 / 5.6 / 8 GHz (peak_output) | at least -40 dBm | -31.5 / -29.9 / -28.7 dBm | -31.7 dBm, ff_1v32_85c, 4 GHz | 8.3 dB | extracted array | met |
+| Wake-up to within 1% at code 63 (wake_up) | at most 200 ns | 39.4 ns | 45.3 ns, ff_1v32_85c | 155 ns | extracted array | met |
+| Wake-up at code 16 and code 8 (printed for the settle count) | none | 54.0 and 84.6 ns | 67.4 and 103.7 ns, ss_1v08_m40c | | extracted array | printed |
+| Sleep current, LO static (sleep_current) | at most 20 uA | 0.042 uA | 2.42 uA, ff_1v32_85c | 17.6 uA | extracted array | met |
+| Sleep current with logic levels from the far end of the logic supply (sleep_current_far_logic) | at most 20 uA | 0.042 uA | 2.42 uA, ff_1v32_85c | 17.6 uA | extracted array | met |
+| Envelope step error under mismatch, 30 samples, parked (step_error) | at most 2 % | | 0.245 %, sample 12 | 1.76 % | extracted array | met |
+| Step error of the drawn array alone, 30 samples (array_step_error) | at most 2 % | | 0.249 % | 1.75 % | extracted array | met |
+| Nominal step error with the LO running at 5.6 GHz (step_error_nominal) | at most 2 % | 0.026 % | 0.064 %, ss_1v08_m40c | 1.94 % | extracted array | met |
+| Carrier phase error, 4 / 5.6 / 8 GHz (phase_error) | at most 5 deg | 1.54 / 2.32 / 0.92 deg | 9.39 deg, ss_1v08_m40c, 8 GHz | -4.39 deg | extracted array | missed at ss_1v08_m40c at every LO, pending |
+| Carrier phase error, stretch | at most 2 deg | 1.54 / 2.32 / 0.92 deg | 9.39 deg, ss_1v08_m40c, 8 GHz | | extracted array | missed (stretch) |
+| I to Q gate phase at 8 GHz under mismatch, 30 samples (quadrature_phase_mismatch) | at most 5 deg | | 4.05 deg, sample 10 | 0.95 deg | schematic | met |
+| Analog active power, X and Y pi pulses at 5.6 GHz (active_power) | at most 10 mW | 6.50 mW | tt only | 3.5 mW | extracted array | met |
+| Analog active power, stretch | at most 4 mW | 6.50 mW | tt only | | extracted array | missed (stretch) |
+| Least unit source headroom, Vsd minus Vdsat, LO running (unit_headroom) | at least 0.05 V | 0.487 V | 0.295 V, ss_1v08_m40c, 8 GHz | 0.245 V | extracted array | met |
+| Polarity switch drop, LO running (polarity_switch_drop) | at most 0.1 V | 9 mV | 15 mV, ss_1v08_m40c, 8 GHz | 85 mV | extracted array | met |
+| Mixer gate swing, 4 / 5.6 / 8 GHz (lo_gate_swing) | at least 80 % of vdd | 102 / 103 / 97 % | 91.9 %, ss_1v08_m40c, 8 GHz | 11.9 % | schematic | met |
+| Bias start-up from a supply ramp and from power-down release (bias_startup) | at most 200 ns | 107.5 ns | 111.0 ns, ff_1v32_85c | 89 ns | schematic | met |
+| LO chain start-up, 4 / 8 GHz (lo_startup) | at most 200 ns | 3.6 / 6.3 ns | 9.2 ns, ss_1v08_m40c, 8 GHz | 191 ns | schematic | met |
+| LO feedback stage phase margin, input / driver loop (lo_stability) | at least 60 deg | 85.3 / 121.3 deg | 81.5 deg, ss_1v08_m40c | 21.5 deg | schematic | met |
+| Parked mixer gate, LO static and lo_enable low (mixer_gate_parked) | at least 90 % of vdd | 97.7 % | 97.0 %, ss_1v08_m40c | 7.0 % | extracted array | met |
+| Output spectral density 250 MHz below the LO (sideband_density) | at least 30 dB | | | | | model not built, pending |
+| Model against transistors on peak output (model_agreement) | at most 0.5 dB | | | | | model not built, pending |
+| Sequencer bench, reset test, flow slack and routing | | | | | | not built, pending |
 
-| Row | Limit | Typical | Worst, where | Status |
-|---|---|---|---|---|
-| Whole circuit at typical, shape error of the raised-cosine X then Y pair (pulse_typical) | at most 5 % | 1.21 % | 1.21 % (tt only) | met, schematic |
-| Whole circuit at every corner, shape error (pulse_corners) | at most 5 % | 1.21 % | 16.7 %, ss_1v08_m40c | missed at ss, pending |
-| Carrier lead of Y over X in the pulse testbench (R1) | 90 deg | 90.2 deg | 90.0 to 90.2 deg | printed |
-| Peak output at full scale into 50 ohm, 4 / 5.6 / 8 GHz (peak_output) | at least -40 dBm | -26.5 / -24.8 / -24.0 dBm | -42.6 dBm, ss_1v08_m40c, 8 GHz | missed at ss 8 GHz, pending |
-| Wake-up to within 1% at code 63 (wake_up) | at most 200 ns | 38.8 ns | 45.6 ns, ff_1v32_85c | met, schematic |
-| Wake-up at code 16 and code 8 (printed for the settle count) | none | 45.4 ns and 67.4 ns | | printed |
-| Sleep current, LO static (sleep_current) | at most 20 uA | 0.034 uA | 1.81 uA, ff_1v32_85c | met, schematic |
-| Sleep current with logic levels from the far end of the logic supply (sleep_current_far_logic) | at most 20 uA | 0.034 uA | 1.81 uA, ff_1v32_85c | met, schematic |
-| Envelope step error under mismatch, 30 samples (step_error) | at most 2 % | 0.18 % | 0.18 %, sample 4 | met, schematic |
-| Carrier phase error, 4 / 5.6 / 8 GHz (phase_error) | at most 5 deg | 0.72 / 1.11 / 3.04 deg | 57.7 deg, ss_1v08_m40c, 8 GHz | missed at ss 5.6 and 8 GHz, pending |
-| Carrier phase error, stretch | at most 2 deg | 0.72 / 1.11 / 3.04 deg | 57.7 deg, ss_1v08_m40c, 8 GHz | missed (stretch) |
-| Analog active power, X and Y pi pulses at 5.6 GHz (active_power) | at most 10 mW | 6.06 mW | tt only | met, schematic |
-| Analog active power, stretch | at most 4 mW | 6.06 mW | tt only | missed (stretch) |
-| Bias start-up from a supply ramp and from power-down release (bias_startup) | at most 200 ns | 107.5 ns (ramp), 31.1 ns (release) | 111.0 ns, ff_1v32_85c | met, schematic |
-| LO chain start-up, 4 / 8 GHz (lo_startup) | at most 200 ns | 3.8 / 7.8 ns | 11.5 ns, ss_1v08_m40c, 8 GHz | met, schematic |
-| LO feedback stage phase margin, input / driver loop (lo_stability) | at least 60 deg | 72.8 / 96.4 deg | 69.0 deg, ss_1v08_m40c | met, schematic |
-| Parked mixer gate, LO static and lo_enable low (mixer_gate_parked, R2) | at least 90 % of vdd | 100 % | 99.997 %, ff_1v32_85c | met, schematic |
-| Output spectral density 250 MHz below the LO (sideband_density) | at least 30 dB | | | model not built, pending |
-| Model against transistors on peak output (model_agreement) | at most 0.5 dB | | | model not built, pending |
-| Sequencer bench, reset test, flow slack and routing | | | | not built, pending |
+The drawn array is clean in the kit's KLayout DRC and matches its schematic in the sign-off's LVS, and `signoff run signoff/envelope_dac.toml` ends `SIGNOFF PASS`. `signoff run signoff/cruxpulse.toml` ends `SIGNOFF OPEN`, with every failure on the pending list. Both planted faults of this stage are caught: a bias start-up sense device tied to the PMOS mirror node fails bias_startup, and an unconnected bit track in the array fails LVS.
 
-The pre-layout timing run of the sequencer (Yosys and OpenSTA on the slow Liberty at 1 GHz with a 5% derate) gave +0.012 ns of setup slack and +0.197 ns of hold slack, as its user guide in rtl/README.md records. The sequencer's own tests (make rtl-test) pass 23, 12 and 9 checks.
+The amplitude DAC's transfer, printed by wake_up for the model, is 0.516 to 0.519, 0.260 to 0.264 and 0.131 to 0.134 of the code 63 current at codes 32, 16 and 8 over the three corners (ideal 0.508, 0.254 and 0.127).
 
-The misses at ss_1v08_m40c share one cause. The self-biased inverters of the LO chain sit near threshold there, so above about 5 GHz the mixer gate swings only 0.18 to 0.82 V at 5.6 GHz and 0.36 to 0.67 V at 8 GHz. The corners are closed in later work.
+The carrier phase error misses at ss_1v08_m40c only (9.01, 9.07 and 9.39 deg at 4, 5.6 and 8 GHz), where the negative-polarity states read about 1.29 times the positive ones. Three attempts are recorded in the design notes, and the row stays in signoff/pending with that figure.
+
+The pre-layout timing run of the sequencer (Yosys and OpenSTA on the slow Liberty at 1 GHz with a 5% derate) gives +0.011 ns of setup slack and +0.197 ns of hold slack, as its user guide in rtl/README.md records. The sequencer's own tests (make rtl-test) pass 26, 15 and 9 checks.
+
+Each block's shortest testbench was also run once at corners that cross the specification's ranges (`make crossed`, outside CI). Every row was met there, and doc/crossed_corners.md gives the figures. The tightest were the mixer gate swing at 81.1% of vdd (ss_1v08_85c, 8 GHz) and the peak output at -32.1 dBm (ff_1v32_85c with slow passives, 8 GHz).
 
 ![The raised-cosine X then Y pair on the whole circuit at typical](doc/pulse_typical.png)
 
-The plot is drawn by scripts/plot_pulse.py from the pulse testbench's record of that run at tt_1v20_25c. The envelope is demodulated against the LO, and the dashed curves are the fitted ideal 22 ns raised cosines.
+The plot is drawn by scripts/plot_pulse.py from the pulse testbench's record of that CI run at tt_1v20_25c. The envelope is demodulated against the LO, and the dashed curves are the fitted ideal 22 ns raised cosines.
 
-Rows that are not met at every corner, and every part not built yet, are listed in signoff/pending with their reasons. Only `SIGNOFF PASS`, the last line of a `signoff run`, is signed off. The current state is `SIGNOFF OPEN`.
+Rows that are not met at every corner, and every part not built yet, are listed in signoff/pending with their reasons. Only `SIGNOFF PASS`, the last line of a `signoff run`, is signed off. The current state of the macro's configuration is `SIGNOFF OPEN`.
+
+![The drawn I-path envelope DAC](doc/envelope_dac_layout.png)
+
+The layout plot is drawn by scripts/plot_layout.py from the GDS that `make layout` writes.
 
 ## Use
 
-You need this machine kind's tools on the path: ngspice 45 with its ivlng co-simulation library, Icarus Verilog, Yosys, OpenSTA, Python 3 with NumPy (and matplotlib for the plot), the IHP SG13G2 kit under `$PDK_ROOT`, and `signoff`, the project's sign-off tool. signoff judges every row against the specification's limits and corners; its last line is `SIGNOFF PASS`, `SIGNOFF OPEN`, `SIGNOFF FAIL` or `SIGNOFF ERROR`, and only `SIGNOFF PASS` is signed off.
+You need this machine kind's tools on the path: ngspice 45 with its ivlng co-simulation library, Icarus Verilog, Yosys, OpenSTA, Magic, Netgen and KLayout, Python 3 with NumPy (and matplotlib for the plots), the IHP SG13G2 kit under `$PDK_ROOT`, and `signoff`, the project's sign-off tool. signoff judges every row against the specification's limits and corners; its last line is `SIGNOFF PASS`, `SIGNOFF OPEN`, `SIGNOFF FAIL` or `SIGNOFF ERROR`, and only `SIGNOFF PASS` is signed off.
 
 Play the raised-cosine pair on the whole circuit at typical, with the sequencer co-simulated, and plot the burst and its envelope into build/pulse.png:
 
@@ -64,22 +80,49 @@ Run the project's tests, the whole sign-off of each configuration in signoff/, a
 
     make test
 
-CI runs `.ci/run`, which installs what the project uses and calls `make test`. The whole sign-off takes about 70 minutes on 8 cores, most of it in the pulse testbench, which runs for about an hour at each corner. `make pulse` alone takes about an hour.
+CI runs `.ci/run`, which installs what the project uses and calls `make test`. `make test` draws the array first (`make layout`, about 3.6 CPU-minutes in Magic). The CPU time of each testbench is given below. `make pulse` takes about 25 CPU-minutes.
+
+Run each block's shortest testbench once at the crossed corners, outside CI, and write doc/crossed_corners.md:
+
+    make crossed
+
 
 ## Layout of the repository
 
 | Folder | Contents |
 |---|---|
 | circuits/ | One SPICE subcircuit per block. modulator is the whole macro, modulator_core is the macro without its segment drivers, and envelope_path is one path's reference, DAC and filter |
+| layout/ | The Magic script that draws the I-path envelope_dac on the kit's device generators, and its extraction script |
 | rtl/ | The sequencer in SystemVerilog, its d_cosim wrapper and its user guide |
 | benches/ | One ngspice testbench per row, and shared testbench fixtures |
-| scripts/ | The burst envelope measurement, the pulse plot, the host sequence generator and the sequencer timing run |
-| signoff/ | The sign-off configuration, the specification's limits and the pending list |
-| tests/ | Tests of the measurement script and the sequencer, and testbench inputs in tests/cases |
-| doc/ | The design review table and the design notes |
+| scripts/ | The burst envelope measurement, the pulse and layout plots, the host sequence generator, the crossed-corner report and the sequencer timing run |
+| signoff/ | The two sign-off configurations, the specification's limits and the pending list |
+| corners/ | The crossed corners, outside CI |
+| tests/ | Tests of the measurement script and the sequencer, testbench inputs in tests/cases and the planted faults in tests/faults |
+| doc/ | The design review table, the design notes, the crossed-corner results and the plots |
 
 ## Testbenches
 
-The whole-circuit testbench (pulse) runs the modulator with every block as transistors and the sequencer in Icarus through ngspice's d_cosim. The wrapper takes one input vector, and its 108 output bits leave as four ports listed from bit 107 down, because ivlng passes at most 32 bits a port (rtl/README.md gives the bit tables). A host sequence writes both amplitudes, wakes the macro, stores the raised cosine (weights 9 26 41 53 60 63 60 53 41 26 9) as an X waveform on I and a Y waveform on Q, enables the LO, and triggers X and Y back to back. The sequencer's outputs reach the macro through kit inverters on vddd. scripts/envelope.py demodulates rf_out against the LO, subtracts the LO leakage measured before the first pulse, fits each pulse's gain and delay to an ideal 22 ns raised cosine centred on the top step, and reports the rms error in % of the fitted peak, the worse of the two pulses. It also reports the carrier lead of Y over X and the mean vdd power over both pulses.
+The whole-circuit testbench (pulse) runs the modulator with every block as transistors and the sequencer in Icarus through ngspice's d_cosim. The wrapper takes one input vector, and its 108 output bits leave as four ports listed from bit 107 down, because ivlng passes at most 32 bits a port (rtl/README.md gives the bit tables). A host sequence writes both amplitudes and an 80-cycle settle count, wakes the macro, stores the raised cosine (weights 9 26 41 53 60 63 60 53 41 26 9) as an X waveform on I and a Y waveform on Q, enables the LO 13.5 ns before the leakage window, and triggers X and Y back to back. The segment enables reach the macro through kit inverters on vddd. The weights, amplitudes, polarities, lo_enable and power_down, which change only between pulses, come through a bridge and 3 kohm. scripts/envelope.py demodulates rf_out against the LO, subtracts the LO leakage measured before the first pulse, fits each pulse's gain and delay to an ideal 22 ns raised cosine centred on the top step, and reports the rms error in % of the fitted peak, the worse of the two pulses. It also reports the carrier lead of Y over X and the mean vdd power over both pulses. ngspice lowers trtol to 1 in any deck with XSPICE devices, so the configuration sets xtrtol to 7. One run of each at tt_1v20_25c (commit 206b309) took 20.3 against 41.3 CPU-minutes and gave a shape error of 1.932 against 1.892 %.
 
-The static testbenches (peak_output, phase_error, wake_up, step_error) drive the modulator core's steering gates from the testbench through 100 ohm, because the segment drivers only matter at edges, which these testbenches do not measure. sleep_current uses the whole macro with every logic input in its worst sleeping state, once from vddd and once from the far end of the logic supply range.
+The static testbenches (peak_output, phase_error, wake_up, step_error, step_nominal) drive the modulator core's steering gates from the testbench through 100 ohm, because the segment drivers only matter at edges, which these testbenches do not measure. peak_output also reads the unit sources' drains, which the layout names, against a replica unit's Vdsat, and the polarity switch's drop. sleep_current uses the whole macro with every logic input in its worst sleeping state, once from vddd and once from the far end of the logic supply range. array_step holds the drawn array alone with its next stage, and quadrature runs the four LO chains with their mixers under mismatch.
+
+One whole run of `.ci/run` in a clean clone of commit b853dce took 52.9 minutes on 8 cores and 216.6 CPU-minutes (user time). That is over the 150 CPU-minutes that the whole of `make test` must fit in, and the pulse testbench took about 26 minutes a corner against 20, so CI does not yet fit a 2-core machine. The table gives the elapsed minutes of each testbench's ngspice runs in that run, summed over its runs. Up to 11 jobs shared the 8 cores during it (the crossed-corner runs went on beside it), so these minutes overstate the CPU time by about a fifth.
+
+| Testbench | Runs | Minutes |
+|---|---|---|
+| phase_error | 9 | 88.2 |
+| pulse | 3 | 78.7 |
+| peak_output | 9 | 29.2 |
+| step_nominal | 3 | 23.8 |
+| step_error | 30 | 14.4 |
+| wake_up | 3 | 7.1 |
+| array_step (envelope_dac configuration) | 30 | 6.9 |
+| quadrature | 30 | 4.7 |
+| lo_startup | 9 | 4.4 |
+| bias_startup | 3 | 1.8 |
+| sleep_current | 3 | 1.4 |
+| bias_startup under fault_circuit | 3 | 1.1 |
+| lo_stability | 3 | 0.1 |
+
+`make layout` takes about 3.6 CPU-minutes, once for the build and once more in the layout fault's copy. The sequencer's tests, the Python tests, DRC, LVS and extraction take a few minutes more.

@@ -16,11 +16,11 @@ Each entry is a failure met while the design was built, with its cause and its f
 
 **A smaller transformer secondary did not buy back the output.** With k fixed at 0.7, the current gain into 50 ohm at 4 GHz fell from 0.46 (2 nH secondary) to 0.42 (1 nH) and 0.33 (0.5 nH), in an AC run of the lumped model alone. The ratio stays 1:1.
 
-**The amplitude DAC is non-linear at ss_1v08_m40c and it was not corrected.** The wake_up testbench gives 0.537, 0.281 and 0.145 of the code 63 current at codes 32, 16 and 8, where the ideal is 0.508, 0.254 and 0.127. A single unit held at a fixed Vsd of 0.42 V tracks the code within 2.4%, so the error is the units' drain-induced barrier lowering in weak inversion: at code 63 their Vsd sits 0.12 V below the reference diode's and at code 8 about 0.1 V above it. A reference diode cascoded to the units' Vsd would cure it, but not cheaply, so the model takes the printed transfer instead.
+**The amplitude DAC is non-linear at ss_1v08_m40c and it was not corrected.** The wake_up testbench gives 0.537, 0.281 and 0.145 of the code 63 current at codes 32, 16 and 8, where the ideal is 0.508, 0.254 and 0.127. A single unit held at a fixed Vsd of 0.42 V tracks the code within 2.4%, so the error is the units' drain-induced barrier lowering in weak inversion: at code 63 their Vsd sits 0.12 V below the reference diode's and at code 8 about 0.1 V above it. A reference diode cascoded to the units' Vsd would cure it, but not cheaply, so the model takes the printed transfer instead. With the drawn array, whose units are 0.5 um devices like the reference diode's, the error is far smaller: the CI run of commit b853dce gives 0.519, 0.264 and 0.134 at ss_1v08_m40c.
 
 ## Carrier phase at ss_1v08_m40c and 8 GHz
 
-**The phase error stays at 9.4 degrees on the extracted array, against 5.** With the split-gate LO chain, phase_error at ss_1v08_m40c and 8 GHz reads 3.72 degrees on the schematic but 9.38 degrees with the extracted array (commit 9e67081), while tt_1v20_25c and ff_1v32_85c read 0.97 and 1.00 degrees at 8 GHz. The I- and Q- states come out 1.29 times as large as I+ and Q+ (1.07 on the schematic, 1.00 to 1.02 at tt and ff), and the diagonal states turn that into 8 to 10 degrees. vbp holds within 0.5 mV through the states, so the unit currents do not move. In a trial deck the mixer input of the negative state sat at 0.22 V and decayed over several ns, where the positive state's sat at 0.14 V. With the states in the other order the two came out alike (0.14 and 0.13 V), so the error depends on the state's history. Three attempts were recorded, and the row stays in the pending list with 9.38 degrees.
+**The phase error stays at 9.4 degrees on the extracted array, against 5.** With the split-gate LO chain, phase_error at ss_1v08_m40c and 8 GHz reads 3.72 degrees on the schematic but 9.38 degrees with the extracted array (commit 9e67081), while tt_1v20_25c and ff_1v32_85c read 0.97 and 1.00 degrees at 8 GHz. The CI run of commit b853dce gives 9.01, 9.07 and 9.39 degrees at ss_1v08_m40c and 4, 5.6 and 8 GHz, and at most 2.32 and 3.41 degrees at tt and ff. The I- and Q- states come out 1.29 times as large as I+ and Q+ (1.07 on the schematic, 1.00 to 1.02 at tt and ff), and the diagonal states turn that into 8 to 10 degrees. vbp holds within 0.5 mV through the states, so the unit currents do not move. In a trial deck the mixer input of the negative state sat at 0.22 V and decayed over several ns, where the positive state's sat at 0.14 V. With the states in the other order the two came out alike (0.14 and 0.13 V), so the error depends on the state's history. Three attempts were recorded, and the row stays in the pending list with 9.38 degrees.
 
 1. The LO chain was rebuilt with split-gate bias (above), which took the error from 57.7 to 9.38 degrees.
 2. Mixer switches of 12/0.13 um, for a lower mixer input resistance, gave 8.83 degrees with the ratio at 1.31 (and the gate swing fell to 81.5% of vdd), so the mixers stay at 8/0.13 um.
