@@ -2,7 +2,7 @@ bias_startup: bias core start-up from a supply ramp and from power-down release
 
 * Stand in for the gate line with 11 arrays of 63 sub-DAC units
 * The drains return through a resistor near the segment node level, so the units
-* carry their share of the 1 mA path current and load vbp with their real Cgd.
+* carry their share of the 0.5 mA path current and load vbp with their real Cgd.
 .subckt gate_line vdd vss vbp
 x0 segment vbp vdd vdd sg13_lv_pmos w=31.5u l=0.3u ng=63 as=6.06p ad=6.06p ps=56.24u pd=56.24u
 x1 segment vbp vdd vdd sg13_lv_pmos w=31.5u l=0.3u ng=63 as=6.06p ad=6.06p ps=56.24u pd=56.24u

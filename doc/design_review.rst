@@ -105,7 +105,7 @@ The first cut on transistors was read as netlists and testbenches against the re
    * - F4
      - medium
      - The pulse testbench read the LO leakage from 190 ns while the LO chain was still re-biasing after lo_enable at 188.5 ns, and phase_error read its zero-code state 7 ns after the LO started, inside the 11.5 ns start-up at ss_1v08_m40c and 8 GHz.
-     - The host writes lo_enable at cycle 174, so it lands 13.5 ns before the leakage window at 190 ns. phase_error starts its nine states at 14 ns, 12 ns after the LO starts.
+     - The host now programs an 80-cycle settle count and writes lo_enable at cycle 94, so it lands at 96.5 ns, 13.5 ns before the leakage window at 110 ns. phase_error starts its nine states at 14 ns, 12 ns after the LO starts.
      - The pulse and phase_error testbenches, with the LO start-up given by lo_startup.
    * - F5
      - medium
