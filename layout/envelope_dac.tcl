@@ -222,14 +222,14 @@ pin vdd metal1 [expr {($tie_left + $tie_right) / 2.0}] [expr {$well_bottom + 0.6
 
 # Steering pairs of each segment at the row end, in their own well on the segment node
 set right_edge 0
-# Tie a steering well to its segment node's track
-proc well_tie {x band k} {
+# Tie a well or the substrate to a channel track of its band
+proc tie {type x band track key} {
     global device_base
-    tap nsc $x [expr {$band + $device_base}] [expr {$x + 0.5}] [expr {$band + $device_base + 1.0}]
-    set ty [track_y $band 7]
+    tap $type $x [expr {$band + $device_base}] [expr {$x + 0.5}] [expr {$band + $device_base + 1.0}]
+    set ty [track_y $band $track]
     rect metal1 [expr {$x + 0.12}] $ty [expr {$x + 0.38}] [expr {$band + $device_base + 0.5}]
     via via1 [expr {$x + 0.25}] $ty
-    touch segment_$k [expr {$x + 0.25}]
+    touch $key [expr {$x + 0.25}]
 }
 
 set spines {}
@@ -239,7 +239,7 @@ for {set b 1} {$b < $bands - 1} {incr b} {
     set x $steering_x
 
     # Tie the well to the segment node
-    well_tie $x $band $k
+    tie nsc $x $band 7 segment_$k
     set x [expr {$x + 1.5}]
 
     set j 0
@@ -281,7 +281,7 @@ for {set b 1} {$b < $bands - 1} {incr b} {
 
     # Tie the far end of the well too
     set x [expr {$x + 0.7}]
-    well_tie $x $band $k
+    tie nsc $x $band 7 segment_$k
     set x [expr {$x + 0.8}]
     rect nwell [expr {$steering_x - 0.5}] [expr {$band + $device_base - 0.5}] [expr {$x + 0.2}] [expr {$band + $device_base + 6.9}]
 
@@ -338,11 +338,7 @@ set tracks {vss 0 vdd 1 select_p 2 select_n 3 mid 4 filtered 5 bb_p 6 bb_n 7}
 array set track_of $tracks
 
 # Tie the substrate to vss
-tap psc $x [expr {$band + $device_base}] [expr {$x + 0.5}] [expr {$band + $device_base + 1.0}]
-set ty [track_y $band 0]
-rect metal1 [expr {$x + 0.12}] $ty [expr {$x + 0.38}] [expr {$band + $device_base + 0.5}]
-via via1 [expr {$x + 0.25}] $ty
-touch polarity_vss [expr {$x + 0.25}]
+tie psc $x $band 0 polarity_vss
 set x [expr {$x + 1.5}]
 
 # Each entry: name, model, w, fingers, gate net and gate track, stripe nets
@@ -379,11 +375,7 @@ proc place_group {devices x band} {
 set x [place_group $polarity_devices $x $band]
 set well_left [expr {$x + 1.5}]
 set x [expr {$well_left + 0.5}]
-tap nsc $x [expr {$band + $device_base}] [expr {$x + 0.5}] [expr {$band + $device_base + 1.0}]
-set ty [track_y $band 1]
-rect metal1 [expr {$x + 0.12}] $ty [expr {$x + 0.38}] [expr {$band + $device_base + 0.5}]
-via via1 [expr {$x + 0.25}] $ty
-touch polarity_vdd [expr {$x + 0.25}]
+tie nsc $x $band 1 polarity_vdd
 set x [expr {$x + 1.5}]
 set x [place_group $pmos_devices $x $band]
 rect nwell [expr {$well_left}] [expr {$band + $device_base - 0.5}] [expr {$x + 0.3}] [expr {$band + $device_base + 1.9}]
