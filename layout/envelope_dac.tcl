@@ -343,16 +343,16 @@ set x [expr {$x + 1.5}]
 
 # Each entry: name, model, w, fingers, gate net and gate track, stripe nets
 set polarity_devices {
-    nand_a sg13_lv_nmos 0.5 1 analog_awake 1 {mid vss}
-    nand_p sg13_lv_nmos 0.5 1 polarity 0 {select_p mid}
-    inv_n sg13_lv_nmos 0.5 1 select_p 2 {select_n vss}
+    nand_a sg13_lv_nmos 6 1 analog_awake 1 {mid vss}
+    nand_p sg13_lv_nmos 6 1 polarity 0 {select_p mid}
+    inv_n sg13_lv_nmos 3 1 select_p 2 {select_n vss}
     switch_p sg13_lv_nmos 5 8 select_p 2 {filtered bb_p}
     switch_n sg13_lv_nmos 5 8 select_n 3 {filtered bb_n}
 }
 set pmos_devices {
-    nand_pp sg13_lv_pmos 0.5 1 polarity 0 {select_p vdd}
-    nand_pa sg13_lv_pmos 0.5 1 analog_awake 1 {select_p vdd}
-    inv_p sg13_lv_pmos 1 1 select_p 2 {select_n vdd}
+    nand_pp sg13_lv_pmos 4 1 polarity 0 {select_p vdd}
+    nand_pa sg13_lv_pmos 4 1 analog_awake 1 {select_p vdd}
+    inv_p sg13_lv_pmos 6 1 select_p 2 {select_n vdd}
 }
 
 proc place_group {devices x band} {
@@ -378,7 +378,13 @@ set x [expr {$well_left + 0.5}]
 tie nsc $x $band 1 polarity_vdd
 set x [expr {$x + 1.5}]
 set x [place_group $pmos_devices $x $band]
-rect nwell [expr {$well_left}] [expr {$band + $device_base - 0.5}] [expr {$x + 0.3}] [expr {$band + $device_base + 1.9}]
+
+# Cover the tallest PMOS with the well
+set pmos_top 0
+foreach {name model w nf gate_key j nets} $pmos_devices {
+    set pmos_top [expr {max($pmos_top, $w)}]
+}
+rect nwell [expr {$well_left}] [expr {$band + $device_base - 0.5}] [expr {$x + 0.3}] [expr {$band + $device_base + $pmos_top + 0.9}]
 
 # Join the select nets' gate tracks to their channel tracks
 set join_x [expr {$x + 1.0}]
