@@ -20,11 +20,25 @@ Each entry is a failure met while the design was built, with its cause and its f
 
 ## Carrier phase at ss_1v08_m40c and 8 GHz
 
-**The phase error stays at 9.4 degrees on the extracted array, against 5.** With the split-gate LO chain, phase_error at ss_1v08_m40c and 8 GHz reads 3.72 degrees on the schematic but 9.38 degrees with the extracted array (commit 9e67081), while tt_1v20_25c and ff_1v32_85c read 0.97 and 1.00 degrees at 8 GHz. The CI run of commit b853dce gives 9.01, 9.07 and 9.39 degrees at ss_1v08_m40c and 4, 5.6 and 8 GHz, and at most 2.32 and 3.41 degrees at tt and ff. The I- and Q- states come out 1.29 times as large as I+ and Q+ (1.07 on the schematic, 1.00 to 1.02 at tt and ff), and the diagonal states turn that into 8 to 10 degrees. vbp holds within 0.5 mV through the states, so the unit currents do not move. In a trial deck the mixer input of the negative state sat at 0.22 V and decayed over several ns, where the positive state's sat at 0.14 V. With the states in the other order the two came out alike (0.14 and 0.13 V), so the error depends on the state's history. Three attempts were recorded, and the row stays in the pending list with 9.38 degrees.
+**The phase error was 9.4 degrees on the extracted array, against 5.** With the split-gate LO chain, phase_error at ss_1v08_m40c and 8 GHz reads 3.72 degrees on the schematic but 9.38 degrees with the extracted array (commit 9e67081), while tt_1v20_25c and ff_1v32_85c read 0.97 and 1.00 degrees at 8 GHz. The CI run of commit b853dce gives 9.01, 9.07 and 9.39 degrees at ss_1v08_m40c and 4, 5.6 and 8 GHz, and at most 2.32 and 3.41 degrees at tt and ff. The I- and Q- states come out 1.29 times as large as I+ and Q+ (1.07 on the schematic, 1.00 to 1.02 at tt and ff), and the diagonal states turn that into 8 to 10 degrees. vbp holds within 0.5 mV through the states, so the unit currents do not move. In a trial deck the mixer input of the negative state sat at 0.22 V and decayed over several ns, where the positive state's sat at 0.14 V. With the states in the other order the two came out alike (0.14 and 0.13 V), so the error depends on the state's history. Three attempts missed the cause.
 
 1. The LO chain was rebuilt with split-gate bias (above), which took the error from 57.7 to 9.38 degrees.
 2. Mixer switches of 12/0.13 um, for a lower mixer input resistance, gave 8.83 degrees with the ratio at 1.31 (and the gate swing fell to 81.5% of vdd), so the mixers stay at 8/0.13 um.
 3. A filter capacitor of 0.7 pF, for a faster baseband pole, gave 10.1 degrees with the ratio at 1.29, so the capacitor stays at 1.35 pF.
+
+**The cause was the polarity switch's gate drive.** The NAND and the inverter that drive the two 40 um switches were 0.5 um devices, sized for about 25 fF, where each switch gate is about 60 fF and the drawn wiring adds about 20 fF. The testbench enables the segments 0.5 ns after each polarity change. A reduced deck (zero, I+ and I- only, ss_1v08_m40c, 8 GHz, commit 86ddb5a) showed select_n reaching 90% of vdd 2.2 ns after the polarity edge on the extracted array and 1.3 ns after it on the schematic. From I+ to I- the switches turn over break-before-make, because select_n only rises once select_p has fallen. Both switches were therefore off after the segments came on, and the DAC current charged the 1.35 pF filter capacitor (dac_out averaged 0.37 V from 26 to 28 ns, against 0.24 V in I+). That charge left through bb_n once switch_n opened, so 0.572 mA entered the mixer between 27 and 28 ns against 0.488 mA from the DAC. From I- to I+ the order is make-before-break, which is why only a state after a positive one grew.
+
+The NAND now has 6 um NMOS and 4 um PMOS, and the inverter 3 um NMOS and 6 um PMOS, in the schematic and in the layout (commit 6e553df). select_n now reaches 90% of vdd 0.32 ns after the polarity edge on the extracted array. The table gives phase_error on the extracted array before (commit 86ddb5a) and after (commit 6e553df).
+
+| Corner, LO | Before | After |
+|---|---|---|
+| ss_1v08_m40c, 8 GHz | 9.34 deg, I-/I+ 1.288 | 1.85 deg, I-/I+ 1.024 |
+| ss_1v08_m40c, 4 GHz | 9.01 deg (CI, commit b853dce) | 0.59 deg |
+| ss_1v08_m40c, 5.6 GHz | 9.07 deg (CI, commit b853dce) | 0.62 deg |
+| tt_1v20_25c, 8 GHz | 0.97 deg, I-/I+ 1.016 | 0.61 deg, I-/I+ 0.996 |
+| ff_1v32_85c, 8 GHz | 1.00 deg (commit 9e67081) | 0.95 deg |
+
+The remaining I-/I+ of 1.024 at ss_1v08_m40c is left by the filter, which still holds part of the I+ charge when I- is enabled 1 ns later (dac_out at 0.11 V, against 0.02 V before I+). peak_output at ss_1v08_m40c and 8 GHz still gives a unit headroom of 0.295 V, a switch drop of 14.6 mV and a peak of -27.8 dBm, and sleep_current at ff_1v32_85c gives 2.46 uA. The envelope_dac configuration (DRC, LVS, extraction and array_step) passes with the new drivers.
 
 ## Bias and amplitude DAC
 
