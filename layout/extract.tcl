@@ -34,7 +34,9 @@ ext2spice format ngspice
 ext2spice scale off
 ext2spice hierarchy off
 ext2spice subcircuit top on
-ext2spice cthresh 0
+# Drop capacitors under 0.1 fF. They are 2227 of the 3081 and at most 7% of any net's
+# wiring capacitance, and each one costs every timestep of every testbench.
+ext2spice cthresh 0.1
 ext2spice merge conservative
 ext2spice -o envelope_dac.spice
 quit -noprompt
