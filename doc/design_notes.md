@@ -126,6 +126,14 @@ The remaining I-/I+ of 1.024 at ss_1v08_m40c is left by the filter, which still 
 
 **Phase states of 3.5 ns read the previous state's tail.** With each state cut from 5 ns to 3.5 ns, the path switched off one state before still carried about 5% of its current when the next window opened (the baseband filter's time constant is near 0.6 ns), and the phase error at tt_1v20_25c and 8 GHz read 2.6 degrees against 0.97. The states stay at 5 ns.
 
+**Unbounded timesteps put the phase figure about 0.5 degrees off.** The phase testbench at tt_1v20_25c and 8 GHz read 0.97 degrees with ngspice choosing its own steps (reltol 1e-3), 1.30 degrees with trapezoidal integration and 0.46 degrees at reltol 2e-3, against 0.52 degrees in a run at reltol 1e-4 with trtol 1 and 2 ps steps (extraction of commit 86ddb5a). A quarter of the timepoints were rejected. With the step held to 6 ps, about a 21st of the LO period, and looser truncation control (reltol 2e-3, trtol 14), no timepoint is rejected and the figure reads 0.51 degrees in 277 s, against 482 s unbounded. Steps of 7 and 8 ps at 8 GHz read 0.63 and 0.65 degrees, so the testbenches with the LO running (phase_error, peak_output, step_nominal) hold the step to 1/(21 flo). At ss_1v08_m40c the tight run read 8.77 degrees against 9.39 unbounded, so the miss there was real (see the carrier phase section).
+
+**The array's extraction carried 3,081 capacitors.** Two thirds were under 0.1 fF, and each one costs every timestep of every testbench that holds the array. The extraction now drops capacitors under 0.1 fF, which is at most 7% of any net's wiring capacitance (6.4 fF of the DAC output's 88 fF, beside the 1.35 pF filter capacitor). The phase testbench at tt_1v20_25c and 8 GHz then took 432 s against 466 s and read 1.00 degrees against 0.97, with unbounded steps.
+
+**Levels of 3 ns measured the filter, not the staircase.** step_nominal with 3 ns levels read 0.35 % at ss_1v08_m40c and 5.6 GHz, against 0.06 % with 4 ns levels, because each level still carried part of its step's settling. The levels stay at 4 ns, and the first now comes 12 ns after the LO starts, not 16 ns.
+
+**The output at ss_1v08_m40c still fell after the LO start-up.** With the I window opened 12 ns after the LO starts, peak_output at ss_1v08_m40c and 8 GHz read -27.89 dBm for I, against -28.05 dBm 20 ns after it, and Q read -28.10 dBm 5 ns after the swap against -28.03 dBm 9 ns after it. The windows now open 16 ns after the LO starts and 6 ns after the swap, which cuts the testbench from 38 to 30 ns.
+
 ## Sequencer
 
 **A single 4:1 read multiplexer stage left +0.05 ns of setup slack at fan-out 1 and went negative with fan-out.** It became two 2:1 stages on edges 1 and 2.
