@@ -15,7 +15,7 @@ all: rtl
 pulse: rtl layout
 	$(SIGNOFF) sim $(CONFIG) pulse --corner tt_1v20_25c
 	$(PYTHON) -m scripts.plot_pulse $(PULSE_DIR)/pulse_record.txt build/pulse.png \
-		--flo 5.6e9 --lo-start 93e-9 --leakage 110e-9 116e-9 \
+		--flo 5.6e9 --lo-start 62e-9 --leakage 74.5e-9 78.5e-9 \
 		--title "pulse testbench, tt_1v20_25c, 5.6 GHz LO, schematic"
 
 # Draw the I-path envelope DAC and extract it with parallel devices merged

@@ -8,8 +8,8 @@ whole modulator with its sequencer playing a raised-cosine X then Y pulse pair
 vdd vdd 0 {vdd}
 vddd vddd 0 {vddd}
 
-* test set: quadrature LO from 93 ns, 50 ohm load
-.param flo=5.6e9 lo_start=93n
+* test set: quadrature LO from 62 ns, 50 ohm load
+.param flo=5.6e9 lo_start=62n
 vip source_ip 0 sin(0 0.4 {flo} {lo_start} 0 0)
 vin source_in 0 sin(0 0.4 {flo} {lo_start} 0 180)
 vqp source_qp 0 sin(0 0.4 {flo} {lo_start} 0 90)
@@ -221,10 +221,16 @@ xdut vdd 0 lo_ip lo_in lo_qp lo_qn rf_out power_down lo_enable polarity_i polari
 + weight57 weight58 weight59 weight60 weight61 weight62 weight63 weight64 weight65
 + modulator
 
-.tran 10p 172n 0 100p
+* Hold the timestep to a 21st of the LO period, with looser truncation control, as in the
+* other testbenches with the LO running. Unbounded steps rejected over a quarter of the
+* timepoints here.
+.option reltol=2e-3
+.tran {1/(21*flo)} 132n 0 {1/(21*flo)}
 .save v(rf_out) v(vdd) i(vdd)
 
 .control
+* ngspice lowers trtol to 1 in any deck with XSPICE devices
+set xtrtol=14
 run
 * keep the LO-running part of the record for the envelope script
 linearize v(rf_out) v(vdd) i(vdd)

@@ -100,12 +100,12 @@ The first cut on transistors was read as netlists and testbenches against the re
    * - F3
      - medium
      - step_error has 30 samples, so it runs at the typical corner only and no step-error figure existed at a temperature end.
-     - A nominal step testbench with the LO running at 8 GHz, 3 ns a level.
+     - A nominal step testbench with the LO running at 5.6 GHz, 4 ns a level.
      - Row step_error_nominal at every corner.
    * - F4
      - medium
      - The pulse testbench read the LO leakage from 190 ns while the LO chain was still re-biasing after lo_enable at 188.5 ns, and phase_error read its zero-code state 7 ns after the LO started, inside the 11.5 ns start-up at ss_1v08_m40c and 8 GHz.
-     - The host now programs an 80-cycle settle count and writes lo_enable at cycle 94, so it lands at 96.5 ns, 13.5 ns before the leakage window at 110 ns. phase_error starts its nine states at 14 ns, 12 ns after the LO starts.
+     - The host now programs a 56-cycle settle count, the LO starts at 62 ns and lo_enable lands at 63.5 ns, 11 ns before the leakage window at 74.5 ns. phase_error starts its nine states at 14 ns, 12 ns after the LO starts, and peak_output opens its first window 16 ns after the LO starts.
      - The pulse and phase_error testbenches, with the LO start-up given by lo_startup.
    * - F5
      - medium
@@ -115,7 +115,7 @@ The first cut on transistors was read as netlists and testbenches against the re
    * - F6
      - medium
      - CI took about 230 CPU-minutes, past 120 minutes on a 2-core machine, and the pulse testbench about 58 CPU-minutes a corner.
-     - The weight channels of the segment driver lose their overlap (924 to 396 devices), the pulse testbench's static logic inputs come through a bridge and 3 kohm instead of kit inverters, xtrtol is set to 7, and step_error runs 3 ns a level.
+     - The weight channels of the segment driver lose their overlap (924 to 396 devices), the pulse testbench's static logic inputs come through a bridge and 3 kohm instead of kit inverters, and step_error runs 3 ns a level. Every testbench with the LO running holds its timestep to a 21st of the LO period with looser truncation control (reltol 2e-3, trtol 14), which removed the rejected timepoints and brought the phase figure within 0.05 degrees of a tight run. The extraction drops capacitors under 0.1 fF, and the pulse, peak_output and step_nominal testbenches run for less simulated time.
      - CPU-minutes by testbench in the README, from one whole run.
    * - F7
      - low

@@ -12,15 +12,17 @@ AMPLITUDE_I, AMPLITUDE_Q, CONTROL, SETTLE = 12, 13, 14, 15
 # cycle at which each step is applied; inputs change at the falling clock edge (n ns)
 SLEEP_RELEASE = 9
 
-# Settle count of 10 (80 cycles), because the wake-up at code 63 is under 50 ns at every
+# Settle count of 7 (56 cycles), because the wake-up at code 63 is at most 45.3 ns at every
 # corner; the default of 160 cycles would only add simulated time.
-SETTLE_COUNT = 10
+SETTLE_COUNT = 7
 
-# lo_enable lands near 96.5 ns, 13.5 ns ahead of the leakage window, which clears the
-# LO chain's start-up at every corner
-LO_ENABLE = 94
-TRIGGER_X = 117
-TRIGGER_Y = 143
+# The LO starts at 62 ns, once the macro has woken at every corner. lo_enable lands near
+# 63.5 ns, 11 ns ahead of the leakage window from 74.5 to 78.5 ns, past the slowest LO
+# start-up (9.2 ns at ss_1v08_m40c and 8 GHz). The X waveform's words reach the outputs at
+# 79.5 ns, after the window. Y follows X by 26 cycles, two more than a pulse's busy time.
+LO_ENABLE = 61
+TRIGGER_X = 77
+TRIGGER_Y = 103
 
 def write(cycle_count):
     state = {name: 0 for name in COLUMNS}
