@@ -115,7 +115,7 @@ The first cut on transistors was read as netlists and testbenches against the re
    * - F6
      - medium
      - CI took about 230 CPU-minutes, past 120 minutes on a 2-core machine, and the pulse testbench about 58 CPU-minutes a corner.
-     - The weight channels of the segment driver lose their overlap (924 to 396 devices), the pulse testbench's static logic inputs come through a bridge and 3 kohm instead of kit inverters, and step_error runs 3 ns a level. Every testbench with the LO running holds its timestep to a 21st of the LO period with looser truncation control (reltol 2e-3, trtol 14), which removed the rejected timepoints and brought the phase figure within 0.05 degrees of a tight run. The extraction drops capacitors under 0.1 fF, and the pulse, peak_output and step_nominal testbenches run for less simulated time.
+     - The weight channels of the segment driver lose their overlap (924 to 396 devices), the pulse testbench's static logic inputs come through a bridge and 3 kohm instead of kit inverters, and step_error runs 3 ns a level. Every testbench with the LO running holds its timestep to a 21st of the LO period with looser truncation control (reltol 2e-3, trtol 14), which removed the rejected timepoints and gave a phase figure of 0.51 degrees at tt_1v20_25c and 8 GHz against 0.52 in a run at reltol 1e-4 with 2 ps steps (0.97 unbounded). The extraction drops capacitors under 0.1 fF, and the pulse, peak_output and step_nominal testbenches run for less simulated time.
      - CPU-minutes by testbench in the README, from one whole run.
    * - F7
      - low

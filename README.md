@@ -103,9 +103,11 @@ Run each block's shortest testbench once at the crossed corners, outside CI, and
 
 ## Testbenches
 
-The whole-circuit testbench (pulse) runs the modulator with every block as transistors and the sequencer in Icarus through ngspice's d_cosim. The wrapper takes one input vector, and its 108 output bits leave as four ports listed from bit 107 down, because ivlng passes at most 32 bits a port (rtl/README.md gives the bit tables). A host sequence writes both amplitudes and an 80-cycle settle count, wakes the macro, stores the raised cosine (weights 9 26 41 53 60 63 60 53 41 26 9) as an X waveform on I and a Y waveform on Q, enables the LO 13.5 ns before the leakage window, and triggers X and Y back to back. The segment enables reach the macro through kit inverters on vddd. The weights, amplitudes, polarities, lo_enable and power_down, which change only between pulses, come through a bridge and 3 kohm. scripts/envelope.py demodulates rf_out against the LO, subtracts the LO leakage measured before the first pulse, fits each pulse's gain and delay to an ideal 22 ns raised cosine centred on the top step, and reports the rms error in % of the fitted peak, the worse of the two pulses. It also reports the carrier lead of Y over X and the mean vdd power over both pulses. ngspice lowers trtol to 1 in any deck with XSPICE devices, so the configuration sets xtrtol to 7. One run of each at tt_1v20_25c (commit 206b309) took 20.3 against 41.3 CPU-minutes and gave a shape error of 1.932 against 1.892 %.
+The whole-circuit testbench (pulse) runs the modulator with every block as transistors and the sequencer in Icarus through ngspice's d_cosim. The wrapper takes one input vector, and its 108 output bits leave as four ports listed from bit 107 down, because ivlng passes at most 32 bits a port (rtl/README.md gives the bit tables). A host sequence writes both amplitudes and a 56-cycle settle count, wakes the macro, stores the raised cosine (weights 9 26 41 53 60 63 60 53 41 26 9) as an X waveform on I and a Y waveform on Q, starts the LO at 62 ns with lo_enable landing 11 ns before the leakage window, and triggers X and Y back to back. The segment enables reach the macro through kit inverters on vddd. The weights, amplitudes, polarities, lo_enable and power_down, which change only between pulses, come through a bridge and 3 kohm. scripts/envelope.py demodulates rf_out against the LO, subtracts the LO leakage measured before the first pulse, fits each pulse's gain and delay to an ideal 22 ns raised cosine centred on the top step, and reports the rms error in % of the fitted peak, the worse of the two pulses. It also reports the carrier lead of Y over X and the mean vdd power over both pulses. ngspice lowers trtol to 1 in any deck with XSPICE devices, so the testbench sets xtrtol to 14.
 
 The static testbenches (peak_output, phase_error, wake_up, step_error, step_nominal) drive the modulator core's steering gates from the testbench through 100 ohm, because the segment drivers only matter at edges, which these testbenches do not measure. peak_output also reads the unit sources' drains, which the layout names, against a replica unit's Vdsat, and the polarity switch's drop. sleep_current uses the whole macro with every logic input in its worst sleeping state, once from vddd and once from the far end of the logic supply range. array_step holds the drawn array alone with its next stage, and quadrature runs the four LO chains with their mixers under mismatch.
+
+Every testbench with the LO running (pulse, peak_output, phase_error, step_nominal) holds its timestep to a 21st of the LO period, with reltol 2e-3 and trtol 14 in the deck. Unbounded steps rejected about a quarter of the timepoints and left the carrier phase about 0.5 degrees away from a run at reltol 1e-4 with 2 ps steps, and the held step read 0.51 degrees against that run's 0.52, in less time. The design notes give the comparison runs.
 
 One whole run of `.ci/run` in a clean clone of commit b853dce took 52.9 minutes on 8 cores and 216.6 CPU-minutes (user time). That is over the 150 CPU-minutes that the whole of `make test` must fit in, and the pulse testbench took about 26 minutes a corner against 20, so CI does not yet fit a 2-core machine. The table gives the elapsed minutes of each testbench's ngspice runs in that run, summed over its runs. Up to 11 jobs shared the 8 cores during it (the crossed-corner runs went on beside it), so these minutes overstate the CPU time by about a fifth.
 
