@@ -146,6 +146,9 @@ proc column_bit {c} {
     return [expr {5 - $zeros}]
 }
 
+# Skip the interactive checks, which ran after every paint and took a third of the time
+crashbackups stop
+drc off
 load envelope_dac
 set origin_x 0.0
 set bands 13
