@@ -41,11 +41,15 @@ stimulus-check:
 	$(PYTHON) scripts/host_stimulus.py build/pulse_host.txt
 	cmp build/pulse_host.txt tests/cases/pulse_host.txt
 
+# Run at most four testbenches at once. Eight PSP runs side by side on this machine kind
+# took about 15% more CPU time each than four or five, and a 2-core machine runs one a core.
+SIGNOFF_JOBS ?= $(shell cores=$$(nproc); echo $$(( cores < 4 ? cores : 4 )))
+
 signoff: rtl layout
 	@for config in signoff/*.toml; do \
 		case $$config in *.limits.toml|signoff/_*) continue ;; esac; \
-		echo "signoff run $$config"; \
-		$(SIGNOFF) run $$config || exit 1; \
+		echo "signoff run -j $(SIGNOFF_JOBS) $$config"; \
+		$(SIGNOFF) run -j $(SIGNOFF_JOBS) $$config || exit 1; \
 	done
 	@echo "Open items (signoff/pending):"
 	@cat signoff/pending
