@@ -16,7 +16,7 @@ pulse: rtl layout
 	$(SIGNOFF) sim $(CONFIG) pulse --corner tt_1v20_25c
 	$(PYTHON) -m scripts.plot_pulse $(PULSE_DIR)/pulse_record.txt build/pulse.png \
 		--flo 5.6e9 --lo-start 62e-9 --leakage 74.5e-9 78.5e-9 \
-		--title "pulse testbench, tt_1v20_25c, 5.6 GHz LO, schematic"
+		--title "pulse testbench, tt_1v20_25c, 5.6 GHz LO, extracted array"
 
 # Draw the I-path envelope DAC and extract it with parallel devices merged
 MAGIC_RC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
@@ -41,15 +41,11 @@ stimulus-check:
 	$(PYTHON) scripts/host_stimulus.py build/pulse_host.txt
 	cmp build/pulse_host.txt tests/cases/pulse_host.txt
 
-# Run at most four testbenches at once. Eight PSP runs side by side on this machine kind
-# took about 15% more CPU time each than four or five, and a 2-core machine runs one a core.
-SIGNOFF_JOBS ?= $(shell cores=$$(nproc); echo $$(( cores < 4 ? cores : 4 )))
-
 signoff: rtl layout
 	@for config in signoff/*.toml; do \
 		case $$config in *.limits.toml|signoff/_*) continue ;; esac; \
-		echo "signoff run -j $(SIGNOFF_JOBS) $$config"; \
-		$(SIGNOFF) run -j $(SIGNOFF_JOBS) $$config || exit 1; \
+		echo "signoff run $$config"; \
+		$(SIGNOFF) run $$config || exit 1; \
 	done
 	@echo "Open items (signoff/pending):"
 	@cat signoff/pending

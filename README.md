@@ -17,28 +17,28 @@ The polarity switch is drawn inside envelope_dac, and the baseband filter sits b
 
 ## Results
 
-The figures below come from one run of `.ci/run` in a clean clone of commit b853dce, which ran `signoff run` on both configurations in signoff/. The circuits, layout and testbenches are unchanged since, apart from a rewrite of the layout script that gives the same extraction. The limits are the specification's. The typical column is tt_1v20_25c, and the worst column is the worst over tt_1v20_25c, ss_1v08_m40c and ff_1v32_85c (and over the LO frequencies and mismatch samples where the row has them). The margin is the worst figure's distance from the limit. The I-path array is drawn, so every testbench simulates its extraction (with parallel units merged); every other block is a schematic with junction areas and estimated wire loads. The real-number model is not built yet.
+The figures below come from one run of `.ci/run` in a clean clone of commit ef339fc, which ran `signoff run` on both configurations in signoff/. The limits are the specification's. The typical column is tt_1v20_25c, and the worst column is the worst over tt_1v20_25c, ss_1v08_m40c and ff_1v32_85c (and over the LO frequencies and mismatch samples where the row has them). The margin is the worst figure's distance from the limit. The I-path array is drawn, so every testbench simulates its extraction (with parallel units merged); every other block is a schematic with junction areas and estimated wire loads. The real-number model is not built yet.
 
 | Row | Limit | Typical | Worst, where | Margin | Netlist | Status |
 |---|---|---|---|---|---|---|
-| Whole circuit at typical, shape error of the raised-cosine X then Y pair (pulse_typical) | at most 5 % | 2.18 % | tt only | 2.82 % | extracted array | met |
-| Whole circuit at every corner, shape error (pulse_corners) | at most 5 % | 2.18 % | 2.57 %, ff_1v32_85c | 2.43 % | extracted array | met |
-| Carrier lead of Y over X in the pulse testbench | 90 deg | 89.66 deg | 89.66 to 90.50 deg | | extracted array | printed |
-| Peak output at full scale into 50 ohm, 4 / 5.6 / 8 GHz (peak_output) | at least -40 dBm | -31.5 / -29.9 / -28.7 dBm | -31.7 dBm, ff_1v32_85c, 4 GHz | 8.3 dB | extracted array | met |
+| Whole circuit at typical, shape error of the raised-cosine X then Y pair (pulse_typical) | at most 5 % | 2.19 % | tt only | 2.81 % | extracted array | met |
+| Whole circuit at every corner, shape error (pulse_corners) | at most 5 % | 2.19 % | 2.55 %, ff_1v32_85c | 2.45 % | extracted array | met |
+| Carrier lead of Y over X in the pulse testbench | 90 deg | 90.02 deg | 90.02 to 90.77 deg | | extracted array | printed |
+| Peak output at full scale into 50 ohm, 4 / 5.6 / 8 GHz (peak_output) | at least -40 dBm | -31.4 / -29.9 / -28.7 dBm | -31.5 dBm, ss_1v08_m40c, 4 GHz | 8.5 dB | extracted array | met |
 | Wake-up to within 1% at code 63 (wake_up) | at most 200 ns | 39.4 ns | 45.3 ns, ff_1v32_85c | 155 ns | extracted array | met |
-| Wake-up at code 16 and code 8 (printed for the settle count) | none | 54.0 and 84.6 ns | 67.4 and 103.7 ns, ss_1v08_m40c | | extracted array | printed |
-| Sleep current, LO static (sleep_current) | at most 20 uA | 0.042 uA | 2.42 uA, ff_1v32_85c | 17.6 uA | extracted array | met |
-| Sleep current with logic levels from the far end of the logic supply (sleep_current_far_logic) | at most 20 uA | 0.042 uA | 2.42 uA, ff_1v32_85c | 17.6 uA | extracted array | met |
+| Wake-up at code 16 and code 8 (printed for the settle count) | none | 53.7 and 83.9 ns | 66.9 and 102.7 ns, ss_1v08_m40c | | extracted array | printed |
+| Sleep current, LO static (sleep_current) | at most 20 uA | 0.043 uA | 2.46 uA, ff_1v32_85c | 17.5 uA | extracted array | met |
+| Sleep current with logic levels from the far end of the logic supply (sleep_current_far_logic) | at most 20 uA | 0.043 uA | 2.46 uA, ff_1v32_85c | 17.5 uA | extracted array | met |
 | Envelope step error under mismatch, 30 samples, parked (step_error) | at most 2 % | | 0.245 %, sample 12 | 1.76 % | extracted array | met |
-| Step error of the drawn array alone, 30 samples (array_step_error) | at most 2 % | | 0.249 % | 1.75 % | extracted array | met |
-| Nominal step error with the LO running at 5.6 GHz (step_error_nominal) | at most 2 % | 0.026 % | 0.064 %, ss_1v08_m40c | 1.94 % | extracted array | met |
-| Carrier phase error, 4 / 5.6 / 8 GHz (phase_error) | at most 5 deg | 1.54 / 2.32 / 0.92 deg | 9.39 deg, ss_1v08_m40c, 8 GHz | -4.39 deg | extracted array | missed at ss_1v08_m40c at every LO, pending |
-| Carrier phase error, stretch | at most 2 deg | 1.54 / 2.32 / 0.92 deg | 9.39 deg, ss_1v08_m40c, 8 GHz | | extracted array | missed (stretch) |
+| Step error of the drawn array alone, 30 samples (array_step_error) | at most 2 % | | 0.249 %, sample 12 | 1.75 % | extracted array | met |
+| Nominal step error with the LO running at 5.6 GHz (step_error_nominal) | at most 2 % | 0.032 % | 0.070 %, ss_1v08_m40c | 1.93 % | extracted array | met |
+| Carrier phase error, 4 / 5.6 / 8 GHz (phase_error) | at most 5 deg | 1.16 / 1.05 / 0.66 deg | 1.56 deg, ff_1v32_85c, 4 GHz | 3.44 deg | extracted array | met |
+| Carrier phase error, stretch | at most 2 deg | 1.16 / 1.05 / 0.66 deg | 1.56 deg, ff_1v32_85c, 4 GHz | 0.44 deg | extracted array | met (stretch) |
 | I to Q gate phase at 8 GHz under mismatch, 30 samples (quadrature_phase_mismatch) | at most 5 deg | | 4.05 deg, sample 10 | 0.95 deg | schematic | met |
-| Analog active power, X and Y pi pulses at 5.6 GHz (active_power) | at most 10 mW | 6.50 mW | tt only | 3.5 mW | extracted array | met |
-| Analog active power, stretch | at most 4 mW | 6.50 mW | tt only | | extracted array | missed (stretch) |
-| Least unit source headroom, Vsd minus Vdsat, LO running (unit_headroom) | at least 0.05 V | 0.487 V | 0.295 V, ss_1v08_m40c, 8 GHz | 0.245 V | extracted array | met |
-| Polarity switch drop, LO running (polarity_switch_drop) | at most 0.1 V | 9 mV | 15 mV, ss_1v08_m40c, 8 GHz | 85 mV | extracted array | met |
+| Analog active power, X and Y pi pulses at 5.6 GHz (active_power) | at most 10 mW | 6.51 mW | tt only | 3.49 mW | extracted array | met |
+| Analog active power, stretch | at most 4 mW | 6.51 mW | tt only | | extracted array | missed (stretch) |
+| Least unit source headroom, Vsd minus Vdsat, LO running (unit_headroom) | at least 0.05 V | 0.488 V | 0.295 V, ss_1v08_m40c, 8 GHz | 0.245 V | extracted array | met |
+| Polarity switch drop, LO running (polarity_switch_drop) | at most 0.1 V | 9 mV | 13 mV, ss_1v08_m40c, 8 GHz | 87 mV | extracted array | met |
 | Mixer gate swing, 4 / 5.6 / 8 GHz (lo_gate_swing) | at least 80 % of vdd | 102 / 103 / 97 % | 91.9 %, ss_1v08_m40c, 8 GHz | 11.9 % | schematic | met |
 | Bias start-up from a supply ramp and from power-down release (bias_startup) | at most 200 ns | 107.5 ns | 111.0 ns, ff_1v32_85c | 89 ns | schematic | met |
 | LO chain start-up, 4 / 8 GHz (lo_startup) | at most 200 ns | 3.6 / 6.3 ns | 9.2 ns, ss_1v08_m40c, 8 GHz | 191 ns | schematic | met |
@@ -48,15 +48,15 @@ The figures below come from one run of `.ci/run` in a clean clone of commit b853
 | Model against transistors on peak output (model_agreement) | at most 0.5 dB | | | | | model not built, pending |
 | Sequencer bench, reset test, flow slack and routing | | | | | | not built, pending |
 
-The drawn array is clean in the kit's KLayout DRC and matches its schematic in the sign-off's LVS, and `signoff run signoff/envelope_dac.toml` ends `SIGNOFF PASS`. `signoff run signoff/cruxpulse.toml` ends `SIGNOFF OPEN`, with every failure on the pending list. Both planted faults of this stage are caught: a bias start-up sense device tied to the PMOS mirror node fails bias_startup, and an unconnected bit track in the array fails LVS.
+The drawn array is clean in the kit's KLayout DRC and matches its schematic in the sign-off's LVS, and `signoff run signoff/envelope_dac.toml` ends `SIGNOFF PASS`. `signoff run signoff/cruxpulse.toml` ends `SIGNOFF OPEN`, with 18 of its 25 items passed and every failure on the pending list. Both planted faults of this stage are caught: a bias start-up sense device tied to the PMOS mirror node fails bias_startup, and an unconnected bit track in the array fails LVS.
 
 The amplitude DAC's transfer, printed by wake_up for the model, is 0.516 to 0.519, 0.260 to 0.264 and 0.131 to 0.134 of the code 63 current at codes 32, 16 and 8 over the three corners (ideal 0.508, 0.254 and 0.127).
 
-The carrier phase error misses at ss_1v08_m40c only (9.01, 9.07 and 9.39 deg at 4, 5.6 and 8 GHz), where the negative-polarity states read about 1.29 times the positive ones. Three attempts are recorded in the design notes, and the row stays in signoff/pending with that figure.
+The carrier phase error missed at ss_1v08_m40c (about 9 deg) until the polarity switch's gate drivers were sized for the switch gates. The 0.5 um drivers took 2.2 ns to turn the switches over after a polarity change on the extracted array, so both switches were off when the segments came on and the DAC charged the filter capacitor. The design notes give the cause and the runs.
 
 The pre-layout timing run of the sequencer (Yosys and OpenSTA on the slow Liberty at 1 GHz with a 5% derate) gives +0.011 ns of setup slack and +0.197 ns of hold slack, as its user guide in rtl/README.md records. The sequencer's own tests (make rtl-test) pass 26, 15 and 9 checks.
 
-Each block's shortest testbench was also run once at corners that cross the specification's ranges (`make crossed`, outside CI). Every row was met there, and doc/crossed_corners.md gives the figures. The tightest were the mixer gate swing at 81.1% of vdd (ss_1v08_85c, 8 GHz) and the peak output at -32.1 dBm (ff_1v32_85c with slow passives, 8 GHz).
+Each block's shortest testbench was also run once at corners that cross the specification's ranges (`make crossed`, outside CI, commit 2b1a238). Every row was met there, and doc/crossed_corners.md gives the figures. The tightest were the mixer gate swing at 81.1% of vdd (ss_1v08_85c, 8 GHz) and the peak output at -31.8 dBm (ff_1v32_85c with slow passives, 8 GHz).
 
 ![The raised-cosine X then Y pair on the whole circuit at typical](doc/pulse_typical.png)
 
@@ -80,7 +80,7 @@ Run the project's tests, the whole sign-off of each configuration in signoff/, a
 
     make test
 
-CI runs `.ci/run`, which installs what the project uses and calls `make test`. `make test` draws the array first (`make layout`, about 3.6 CPU-minutes in Magic). The CPU time of each testbench is given below. `make pulse` takes about 25 CPU-minutes.
+CI runs `.ci/run`, which installs what the project uses and calls `make test`. `make test` draws the array first (`make layout`, about 2.4 CPU-minutes in Magic). The CPU time of each testbench is given below. `make pulse` takes about 20 CPU-minutes.
 
 Run each block's shortest testbench once at the crossed corners, outside CI, and write doc/crossed_corners.md:
 
@@ -109,22 +109,23 @@ The static testbenches (peak_output, phase_error, wake_up, step_error, step_nomi
 
 Every testbench with the LO running (pulse, peak_output, phase_error, step_nominal) holds its timestep to a 21st of the LO period, with reltol 2e-3 and trtol 14 in the deck. Unbounded steps rejected about a quarter of the timepoints and left the carrier phase about 0.5 degrees away from a run at reltol 1e-4 with 2 ps steps, and the held step read 0.51 degrees against that run's 0.52, in less time. The design notes give the comparison runs.
 
-One whole run of `.ci/run` in a clean clone of commit b853dce took 52.9 minutes on 8 cores and 216.6 CPU-minutes (user time). That is over the 150 CPU-minutes that the whole of `make test` must fit in, and the pulse testbench took about 26 minutes a corner against 20, so CI does not yet fit a 2-core machine. The table gives the elapsed minutes of each testbench's ngspice runs in that run, summed over its runs. Up to 11 jobs shared the 8 cores during it (the crossed-corner runs went on beside it), so these minutes overstate the CPU time by about a fifth.
+One whole run of `.ci/run` in a clean clone of commit ef339fc took 44.1 minutes on 8 cores and 157.3 CPU-minutes (user time). That commit ran the sign-off with at most four testbenches at once. The run before it, of commit 4897272 with eight at once and the same testbenches, took 34.9 minutes and 159.0 CPU-minutes, so the limit was dropped again. Both are over the 150 CPU-minutes that the whole of `make test` must fit in, by about 5%. The pulse testbench takes about 18 minutes a corner, inside its 20. The table gives the elapsed minutes of each testbench's ngspice runs in the run of commit ef339fc, summed over its runs. No more than four runs shared the 8 cores, so these minutes are close to the CPU time.
 
 | Testbench | Runs | Minutes |
 |---|---|---|
-| phase_error | 9 | 88.2 |
-| pulse | 3 | 78.7 |
-| peak_output | 9 | 29.2 |
-| step_nominal | 3 | 23.8 |
-| step_error | 30 | 14.4 |
-| wake_up | 3 | 7.1 |
-| array_step (envelope_dac configuration) | 30 | 6.9 |
-| quadrature | 30 | 4.7 |
-| lo_startup | 9 | 4.4 |
-| bias_startup | 3 | 1.8 |
-| sleep_current | 3 | 1.4 |
-| bias_startup under fault_circuit | 3 | 1.1 |
+| pulse | 3 | 53.9 |
+| phase_error | 9 | 37.9 |
+| peak_output | 9 | 17.2 |
+| step_nominal | 3 | 12.5 |
+| step_error | 30 | 8.7 |
+| array_step (envelope_dac configuration) | 30 | 6.1 |
+| wake_up | 3 | 4.9 |
+| quadrature | 30 | 4.8 |
+| lo_startup | 9 | 3.2 |
+| bias_startup | 3 | 1.2 |
+| sleep_current | 3 | 1.1 |
+| bias_startup under fault_circuit | 3 | 1.0 |
 | lo_stability | 3 | 0.1 |
 
-`make layout` takes about 3.6 CPU-minutes, once for the build and once more in the layout fault's copy. The sequencer's tests, the Python tests, DRC, LVS and extraction take a few minutes more.
+`make layout` takes about 2.4 CPU-minutes, once for the build and once more in the layout fault's copy. The sequencer's tests, the Python tests, DRC, LVS and extraction take a few minutes more.
+

@@ -136,6 +136,8 @@ The remaining I-/I+ of 1.024 at ss_1v08_m40c is left by the filter, which still 
 
 **The output at ss_1v08_m40c still fell after the LO start-up.** With the I window opened 12 ns after the LO starts, peak_output at ss_1v08_m40c and 8 GHz read -27.89 dBm for I, against -28.05 dBm 20 ns after it, and Q read -28.10 dBm 5 ns after the swap against -28.03 dBm 9 ns after it. The windows now open 16 ns after the LO starts and 6 ns after the swap, which cuts the testbench from 38 to 30 ns.
 
+**Fewer parallel runs did not save CPU time.** A whole CI run with eight testbenches at once (commit 4897272) took 159.0 CPU-minutes, and one with at most four (commit ef339fc) 157.3, with the pulse testbench at 17.6 and 18.0 minutes a corner. The sign-off runs at its default again.
+
 ## Sequencer
 
 **A single 4:1 read multiplexer stage left +0.05 ns of setup slack at fan-out 1 and went negative with fan-out.** It became two 2:1 stages on edges 1 and 2.
