@@ -221,9 +221,8 @@ xdut vdd 0 lo_ip lo_in lo_qp lo_qn rf_out power_down lo_enable polarity_i polari
 + weight57 weight58 weight59 weight60 weight61 weight62 weight63 weight64 weight65
 + modulator
 
-* Hold the timestep to a 21st of the LO period, with looser truncation control, as in the
-* other testbenches with the LO running. Unbounded steps rejected over a quarter of the
-* timepoints here.
+* Hold the timestep to a 21st of the LO period, as the phase testbench does. Unbounded
+* steps rejected over a quarter of the timepoints here.
 .option reltol=2e-3
 .tran {1/(21*flo)} 132n 0 {1/(21*flo)}
 .save v(rf_out) v(vdd) i(vdd)
@@ -232,7 +231,7 @@ xdut vdd 0 lo_ip lo_in lo_qp lo_qn rf_out power_down lo_enable polarity_i polari
 * ngspice lowers trtol to 1 in any deck with XSPICE devices
 set xtrtol=14
 run
-* keep the LO-running part of the record for the envelope script
+* resample the record on the step grid for the envelope script
 linearize v(rf_out) v(vdd) i(vdd)
 wrdata pulse_record.txt v(rf_out) v(vdd) i(vdd)
 .endc

@@ -91,9 +91,7 @@ xdut vdd 0 lo_ip lo_in lo_qp lo_qn rf_out power_down lo_enable polarity polarity
 
 * baseband current as the drop across the filter resistor
 .csparam flo_cs = {flo}
-* Hold the timestep to a 21st of the LO period, with looser truncation control. Unbounded
-* steps left the phase figure about 0.5 deg away from a run at reltol 1e-4 and 2 ps steps,
-* and the bounded run is both closer and faster.
+* Hold the timestep to a 21st of the LO period, as the phase testbench does
 .option reltol=2e-3 trtol=14
 .tran {1/(21*flo)} 58n 0 {1/(21*flo)}
 .save v(xdut.xpath_i.dac_out) v(xdut.xpath_i.filtered)

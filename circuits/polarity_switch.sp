@@ -5,8 +5,9 @@
 * restore polarity on vdd
 * The NAND output sits at vdd in sleep, so a low vddd on polarity leaks no current.
 * Each output drives a 40 um switch gate, about 60 fF plus 20 fF of wiring. The switches
-* must turn over within the 0.5 ns between a polarity change and the next enable, or the DAC
-* charges the filter capacitor while both are off and the next state comes out too large.
+* must turn over before the next enable (one cycle in the sequencer, 0.5 ns in the phase
+* testbench), or the DAC charges the filter capacitor while both are off and the next state
+* comes out too large.
 * These sizes take select_n to 90% in 0.32 ns at ss_1v08_m40c on the extracted array, where
 * 0.5 um devices took 2.2 ns.
 xnand_p select_p polarity mid vss sg13_lv_nmos w=6u l=0.13u as=2.04p ad=2.04p ps=12.68u pd=12.68u
