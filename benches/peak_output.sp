@@ -46,9 +46,10 @@ xdut vdd 0 lo_ip lo_in lo_qp lo_qn rf_out power_down lo_enable polarity_i polari
 bcorrelate_c corr_c 0 v=v(rf_out)*cos({6.283185307*flo}*time)
 bcorrelate_s corr_s 0 v=v(rf_out)*sin({6.283185307*flo}*time)
 
-* Hold the timestep to a 21st of the LO period, as the phase testbench does
-.option reltol=2e-3 trtol=14
-.tran {1/(21*flo)} 30n 0 {1/(21*flo)}
+* Hold the timestep to a 14th of the LO period with trapezoidal integration, as the pulse
+* testbench does
+.option reltol=2e-3 trtol=14 method=trap
+.tran {1/(14*flo)} 30n 0 {1/(14*flo)}
 .save v(rf_out) v(corr_c) v(corr_s)
 
 * measure over 12 whole LO periods

@@ -60,11 +60,11 @@ xdut vdd 0 lo_ip lo_in lo_qp lo_qn rf_out power_down lo_enable polarity_i polari
 bcorrelate_c corr_c 0 v=v(rf_out)*cos({6.283185307*flo}*time)
 bcorrelate_s corr_s 0 v=v(rf_out)*sin({6.283185307*flo}*time)
 
-* Hold the timestep to a 21st of the LO period, with looser truncation control. Unbounded
-* steps left the phase figure about 0.5 deg away from a run at reltol 1e-4 and 2 ps steps,
-* and the bounded run is both closer and faster.
-.option reltol=2e-3 trtol=14
-.tran {1/(21*flo)} 59n 0 {1/(21*flo)}
+* Hold the timestep to a 17th of the LO period, with trapezoidal integration and looser
+* truncation control. Against a run at reltol 1e-4 with 2 ps steps, unbounded steps read
+* the phase about 0.5 deg off, and a 14th of the period 0.48 deg off at ff_1v32_85c and 4 GHz.
+.option reltol=2e-3 trtol=14 method=trap
+.tran {1/(17*flo)} 59n 0 {1/(17*flo)}
 .save v(rf_out) v(corr_c) v(corr_s) v(flo_value)
 
 .control

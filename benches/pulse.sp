@@ -221,10 +221,11 @@ xdut vdd 0 lo_ip lo_in lo_qp lo_qn rf_out power_down lo_enable polarity_i polari
 + weight57 weight58 weight59 weight60 weight61 weight62 weight63 weight64 weight65
 + modulator
 
-* Hold the timestep to a 21st of the LO period, as the phase testbench does. Unbounded
-* steps rejected over a quarter of the timepoints here.
-.option reltol=2e-3
-.tran {1/(21*flo)} 132n 0 {1/(21*flo)}
+* Hold the timestep to a 14th of the LO period with trapezoidal integration. Unbounded steps
+* rejected over a quarter of the timepoints here, and gear integration at this step read the
+* peak 3% low and ran longer.
+.option reltol=2e-3 method=trap
+.tran {1/(14*flo)} 132n 0 {1/(14*flo)}
 .save v(rf_out) v(vdd) i(vdd)
 
 .control

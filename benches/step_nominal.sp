@@ -91,9 +91,10 @@ xdut vdd 0 lo_ip lo_in lo_qp lo_qn rf_out power_down lo_enable polarity polarity
 
 * baseband current as the drop across the filter resistor
 .csparam flo_cs = {flo}
-* Hold the timestep to a 21st of the LO period, as the phase testbench does
-.option reltol=2e-3 trtol=14
-.tran {1/(21*flo)} 58n 0 {1/(21*flo)}
+* Hold the timestep to a 14th of the LO period with trapezoidal integration, as the pulse
+* testbench does
+.option reltol=2e-3 trtol=14 method=trap
+.tran {1/(14*flo)} 58n 0 {1/(14*flo)}
 .save v(xdut.xpath_i.dac_out) v(xdut.xpath_i.filtered)
 
 .control

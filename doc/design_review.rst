@@ -35,8 +35,8 @@ The plan was read by reviewers who had no part in it, each with the requirement 
    * - R5
      - medium
      - A static step bench with one operating point per level, alterparam and reset, would redraw the mismatch at each reset, so each draw's gain error would look like a step error.
-     - One transient per sample that holds each of the 12 levels, with no alterparam or reset. The sign-off in fact keeps a run's draw through alter and reset, but one operating point per level fell back to gmin stepping and cost more than a transient, so the transient stays, at 3 ns a level.
-     - The step_error testbench.
+     - One DC sweep per sample over the number of enabled segments, with no alterparam or reset, so each draw holds for all 12 levels. Separate operating points fell back to gmin stepping and cost more than a transient, while the sweep starts each level from the last one's solution and costs half a transient.
+     - The step_error and array_step testbenches.
    * - R6
      - low
      - The output budget: 0.32 mA into 50 ohm is -25.9 dBm, the transformer gain is 0.46 at 4 GHz, and a constant-gm reference runs 30 to 40% low at -40 C, so the worst case is near -34 dBm.
@@ -115,7 +115,7 @@ The first cut on transistors was read as netlists and testbenches against the re
    * - F6
      - medium
      - CI took about 230 CPU-minutes, past 120 minutes on a 2-core machine, and the pulse testbench about 58 CPU-minutes a corner.
-     - The weight channels of the segment driver lose their overlap (924 to 396 devices), the pulse testbench's static logic inputs come through a bridge and 3 kohm instead of kit inverters, and step_error runs 3 ns a level. Every testbench with the LO running holds its timestep to a 21st of the LO period with looser truncation control (reltol 2e-3, trtol 14), which removed the rejected timepoints and gave a phase figure of 0.51 degrees at tt_1v20_25c and 8 GHz against 0.52 in a run at reltol 1e-4 with 2 ps steps (0.97 unbounded). The extraction drops capacitors under 0.1 fF, and the pulse, peak_output and step_nominal testbenches run for less simulated time.
+     - The weight channels of the segment driver lose their overlap (924 to 396 devices), the pulse testbench's static logic inputs come through a bridge and 3 kohm instead of kit inverters, and step_error and array_step take one DC sweep a sample. Every testbench with the LO running holds its timestep to a fixed fraction of the LO period with trapezoidal integration and looser truncation control (reltol 2e-3, trtol 14), a 14th of the period and a 17th in phase_error, which removed the rejected timepoints (the design notes compare these settings with a run at reltol 1e-4 and 2 ps steps). wake_up takes steps of up to 1 ns. The extraction drops capacitors under 0.1 fF, and the pulse, peak_output and step_nominal testbenches run for less simulated time.
      - CPU-minutes by testbench in the README, from one whole run.
    * - F7
      - low

@@ -107,7 +107,7 @@ The whole-circuit testbench (pulse) runs the modulator with every block as trans
 
 The static testbenches (peak_output, phase_error, wake_up, step_error, step_nominal) drive the modulator core's steering gates from the testbench through 100 ohm, because the segment drivers only matter at edges, which these testbenches do not measure. peak_output also reads the unit sources' drains, which the layout names, against a replica unit's Vdsat, and the polarity switch's drop. sleep_current uses the whole macro with every logic input in its worst sleeping state, once from vddd and once from the far end of the logic supply range. array_step holds the drawn array alone with its next stage, and quadrature runs the four LO chains with their mixers under mismatch.
 
-Every testbench with the LO running (pulse, peak_output, phase_error, step_nominal) holds its timestep to a 21st of the LO period, with reltol 2e-3 and trtol 14 in the deck. Unbounded steps rejected about a quarter of the timepoints and left the carrier phase about 0.5 degrees away from a run at reltol 1e-4 with 2 ps steps, and the held step read 0.51 degrees against that run's 0.52, in less time. The design notes give the comparison runs.
+Every testbench with the LO running holds its timestep to a fixed fraction of the LO period, with trapezoidal integration, reltol 2e-3 and trtol 14 in the deck. pulse, peak_output and step_nominal take a 14th of the period, and phase_error a 17th, because its sub-degree figure is the most sensitive to the step. Unbounded steps rejected about a quarter of the timepoints. Against a run at reltol 1e-4 with 2 ps steps, phase_error reads 0.69 against 0.72 degrees at tt_1v20_25c and 8 GHz, and 1.52 against 1.26 degrees at ff_1v32_85c and 4 GHz. step_error and array_step sweep the number of enabled segments in one DC sweep for each mismatch sample. The design notes give the comparison runs.
 
 One whole run of `.ci/run` in a clean clone of commit ef339fc took 44.1 minutes on 8 cores and 157.3 CPU-minutes (user time). That commit ran the sign-off with at most four testbenches at once. The run before it, of commit 4897272 with eight at once and the same testbenches, took 34.9 minutes and 159.0 CPU-minutes, so the limit was dropped again. Both are over the 150 CPU-minutes that the whole of `make test` must fit in, by about 5%. The pulse testbench takes about 18 minutes a corner, inside its 20. The table gives the elapsed minutes of each testbench's ngspice runs in the run of commit ef339fc, summed over its runs. No more than four runs shared the 8 cores, so these minutes are close to the CPU time.
 

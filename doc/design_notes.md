@@ -118,7 +118,7 @@ The remaining I-/I+ of 1.024 at ss_1v08_m40c is left by the filter, which still 
 
 **PSP devices made the static testbenches slow.** The peak output testbench took 400 s at reltol 1e-4 for 36 ns. At reltol 1e-3 with gear integration it takes half the time, and the peak moves by 0.03 dB. The project's ngspice options use reltol 1e-3.
 
-**An operating point per level made the step testbench slower, not faster.** Each of the 12 operating points fell back to gmin stepping and took about 4 s. One transient per sample that holds each level for 3 ns (about eight filter time constants with the mixer parked) takes 18 s a sample.
+**An operating point per level made the step testbench slower, not faster.** Each of the 12 operating points fell back to gmin stepping and took about 4 s. One transient per sample that holds each level for 3 ns (about eight filter time constants with the mixer parked) took 18 s a sample. A DC sweep over the number of enabled segments, in which each level starts from the last one's solution, now takes about 9 s a sample (6.5 s in array_step). It reads up to 5% higher than the transient (0.195 against 0.188 % in mismatch sample 3 at tt_1v20_25c), because each transient level had not quite settled.
 
 **The bias start-up testbench gave no figure for a core that never starts.** The row then failed as missing, which a fault run does not count as a catch. Each case now reports the run's 280 ns as a lower bound when the core never reaches its current.
 
@@ -135,6 +135,23 @@ The remaining I-/I+ of 1.024 at ss_1v08_m40c is left by the filter, which still 
 **Levels of 3 ns measured the filter, not the staircase.** step_nominal with 3 ns levels read 0.35 % at ss_1v08_m40c and 5.6 GHz, against 0.06 % with 4 ns levels, because each level still carried part of its step's settling. The levels stay at 4 ns, and the first now comes 12 ns after the LO starts, not 16 ns.
 
 **The output at ss_1v08_m40c still fell after the LO start-up.** With the I window opened 12 ns after the LO starts, peak_output at ss_1v08_m40c and 8 GHz read -27.89 dBm for I, against -28.05 dBm 20 ns after it, and Q read -28.10 dBm 5 ns after the swap against -28.03 dBm 9 ns after it. The windows now open 16 ns after the LO starts and 6 ns after the swap, which cuts the testbench from 38 to 30 ns.
+
+**Gear integration needed a 21st of the LO period.** Trapezoidal integration holds the same figures with fewer steps. Each setting was run once on the testbenches of commit 6856974 (outside CI), against a phase run at reltol 1e-4 with trtol 1 and 2 ps steps:
+
+| Setting | phase, tt_1v20_25c 8 GHz | phase, ff_1v32_85c 4 GHz |
+|---|---|---|
+| reltol 1e-4, 2 ps | 0.721 deg, 1,887 s | 1.263 deg, 1,384 s |
+| gear, a 21st | 0.663 deg, 349 s | 1.564 deg, 197 s |
+| gear, a 14th | 0.833 deg, 237 s | 1.499 deg, 181 s |
+| trapezoidal, a 21st | 0.710 deg, 353 s | |
+| trapezoidal, a 17th | 0.691 deg, 270 s | 1.515 deg, 143 s |
+| trapezoidal, a 14th | 0.681 deg, 243 s | 1.739 deg, 127 s |
+| trapezoidal, a 14th, trtol 7 | 0.829 deg, 234 s | 2.038 deg, 157 s |
+| trapezoidal, a 10th | 1.117 deg, 185 s | |
+
+phase_error now runs trapezoidal at a 17th of the period, which stays as close to the tight run as gear at a 21st. In the pulse testbench at tt_1v20_25c, trapezoidal at a 14th took 691 s against 996 s for gear at a 21st, with a shape error of 2.227 against 2.191 %, a peak of 6.311 against 6.387 mV, a Y lead of 89.77 against 90.02 degrees and 6.488 against 6.511 mW. Gear at a 14th took 833 s and read the peak 3% low. At ss_1v08_m40c and ff_1v32_85c, trapezoidal at a 14th read shape errors of 1.83 and 2.61 %, against 1.71 and 2.55 % in the CI run of commit ef339fc. peak_output at ss_1v08_m40c read -31.60 and -28.09 dBm at 4 and 8 GHz, against -31.51 and -28.06 dBm, with the same unit headroom to 2 mV. step_nominal read 0.081 against 0.070 %. The pulse, peak_output and step_nominal testbenches now run trapezoidal at a 14th of the period. The times are single runs beside three to five others on the machine.
+
+**wake_up held 0.2 ns steps through 505 ns.** The macro is static after about 110 ns, so steps of up to 1 ns now cover the tail. At ss_1v08_m40c the wake-up read 41.3, 67.2 and 103.2 ns at codes 63, 16 and 8, against 40.2, 66.9 and 102.7 ns, in 36 s against 100 s.
 
 **Fewer parallel runs did not save CPU time.** A whole CI run with eight testbenches at once (commit 4897272) took 159.0 CPU-minutes, and one with at most four (commit ef339fc) 157.3, with the pulse testbench at 17.6 and 18.0 minutes a corner. The sign-off runs at its default again.
 
