@@ -37,7 +37,9 @@ def main(arguments=None):
     axis.plot(1e9 * time, 1e3 * signal, color="0.6", linewidth=0.4, label="rf_out")
     axis.plot(1e9 * grid, 1e3 * amplitude, color="tab:blue", linewidth=1.2, label="envelope")
     for name, pulse in pulses.items():
-        ideal = pulse["peak"] * envelope.raised_cosine(grid, pulse["centre"])
+        # draw each ideal over its own span only, so the line does not run along zero between pulses
+        span = np.abs(grid - pulse["centre"]) < envelope.PULSE_LENGTH / 2
+        ideal = np.where(span, pulse["peak"] * envelope.raised_cosine(grid, pulse["centre"]), np.nan)
         axis.plot(1e9 * grid, 1e3 * ideal, "--", color="tab:orange", linewidth=1.0,
                   label="ideal raised cosine" if name == "x" else None)
         axis.annotate(f"{name.upper()}: {pulse['error_pct']:.2f} %", (1e9 * pulse["centre"], 1e3 * pulse["peak"] * 1.08),

@@ -110,6 +110,15 @@ module sequencer_tb;
         end
     endtask
 
+    // Check the number of edges until ready rises
+    task automatic expect_ready(input int expected, input string after);
+        int cycles;
+
+        ready_delay(cycles);
+        check(cycles == expected, $sformatf("ready rose %0d edges after %s, expected %0d",
+                                            cycles, after, expected));
+    endtask
+
     // Release sleep and wait for ready
     task automatic wake;
         int cycles;
@@ -207,7 +216,6 @@ module sequencer_tb;
     endtask
 
     logic [65:0] changed;
-    int          cycles;
     int          start_edge;
     logic [1:0]  walk [$];
     logic [67:0] words;
@@ -388,18 +396,14 @@ module sequencer_tb;
         sleep = 1'b0;
         step();
         check(!power_down, "power_down did not follow sleep");
-        ready_delay(cycles);
-        check(cycles == 160, $sformatf("ready rose %0d edges after the release, expected 160",
-                                       cycles));
+        expect_ready(160, "the release");
         end_test();
 
         begin_test("ready_after_amplitude_default");
         reset_dut();
         wake();
         write_word(AMPLITUDE_I, 6'd63);
-        ready_delay(cycles);
-        check(cycles == 160, $sformatf("ready rose %0d edges after the write, expected 160",
-                                       cycles));
+        expect_ready(160, "the write");
         check(amplitude_i == 6'd63, "amplitude_i not written");
         end_test();
 
@@ -408,9 +412,7 @@ module sequencer_tb;
         wake();
         write_word(SETTLE, 6'd5);
         write_word(AMPLITUDE_Q, 6'd16);
-        ready_delay(cycles);
-        check(cycles == 40, $sformatf("ready rose %0d edges after the write, expected 40",
-                                      cycles));
+        expect_ready(40, "the write");
         check(amplitude_q == 6'd16, "amplitude_q not written");
         end_test();
 
@@ -423,9 +425,7 @@ module sequencer_tb;
         step(3);
         sleep = 1'b0;
         step();
-        ready_delay(cycles);
-        check(cycles == 504, $sformatf("ready rose %0d edges after the release, expected 504",
-                                       cycles));
+        expect_ready(504, "the release");
         end_test();
 
         begin_test("settle_count_zero");
@@ -433,9 +433,7 @@ module sequencer_tb;
         wake();
         write_word(SETTLE, 6'd0);
         write_word(AMPLITUDE_I, 6'd8);
-        ready_delay(cycles);
-        check(cycles == 8, $sformatf("ready rose %0d edges after the write, expected 8",
-                                     cycles));
+        expect_ready(8, "the write");
         end_test();
 
         begin_test("amplitude_restarts_count");
@@ -446,9 +444,7 @@ module sequencer_tb;
         step(9);
         check(!ready, "ready high while settling");
         write_word(AMPLITUDE_Q, 6'd9);
-        ready_delay(cycles);
-        check(cycles == 16, $sformatf("ready rose %0d edges after the second write, expected 16",
-                                      cycles));
+        expect_ready(16, "the second write");
         end_test();
 
         begin_test("shared_registers");
@@ -573,26 +569,18 @@ module sequencer_tb;
         reset_dut();
         sleep = 1'b0;
         write_word(SETTLE, 6'd3);
-        ready_delay(cycles);
-        check(cycles == 24, $sformatf("ready rose %0d edges after the release, expected 24",
-                                      cycles));
+        expect_ready(24, "the release");
         sleep = 1'b1;
         step(3);
         sleep = 1'b0;
         step();
         write_word(SETTLE, 6'd5);
-        ready_delay(cycles);
-        check(cycles == 23, $sformatf("ready rose %0d edges after the write, expected 23",
-                                      cycles));
+        expect_ready(23, "the write");
         write_word(AMPLITUDE_I, 6'd1);
         write_word(SETTLE, 6'd2);
-        ready_delay(cycles);
-        check(cycles == 39, $sformatf("ready rose %0d edges after the write, expected 39",
-                                      cycles));
+        expect_ready(39, "the write");
         write_word(AMPLITUDE_Q, 6'd1);
-        ready_delay(cycles);
-        check(cycles == 16, $sformatf("ready rose %0d edges after the write, expected 16",
-                                      cycles));
+        expect_ready(16, "the write");
         end_test();
 
         $display("");
