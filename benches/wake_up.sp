@@ -37,9 +37,9 @@ xlow vdd 0 lo_ip lo_in lo_qp lo_qn rf_low power_down lo_enable polarity polarity
 + on off on off use drop static_core
 
 * baseband current as the drop across each path's filter resistor
-* Steps of up to 1 ns read the wake-up 1.1 ns later than 0.2 ns steps at ss_1v08_m40c,
-* in about a third of the time.
-.tran 0.2n 505n 0 1n
+* Steps of up to 0.5 ns read the wake-up within 1.4 ns of 0.2 ns steps, in about half the
+* time; 1 ns steps were 3.7 ns off at tt_1v20_25c.
+.tran 0.2n 505n 0 0.5n
 .save v(xfull.xcore.xpath_i.dac_out) v(xfull.xcore.xpath_i.filtered)
 + v(xfull.xcore.xpath_q.dac_out) v(xfull.xcore.xpath_q.filtered)
 + v(xlow.xcore.xpath_i.dac_out) v(xlow.xcore.xpath_i.filtered)

@@ -151,7 +151,7 @@ The remaining I-/I+ of 1.024 at ss_1v08_m40c is left by the filter, which still 
 
 phase_error now runs trapezoidal at a 17th of the period, which stays as close to the tight run as gear at a 21st. In the pulse testbench at tt_1v20_25c, trapezoidal at a 14th took 691 s against 996 s for gear at a 21st, with a shape error of 2.227 against 2.191 %, a peak of 6.311 against 6.387 mV, a Y lead of 89.77 against 90.02 degrees and 6.488 against 6.511 mW. Gear at a 14th took 833 s and read the peak 3% low. At ss_1v08_m40c and ff_1v32_85c, trapezoidal at a 14th read shape errors of 1.83 and 2.61 %, against 1.71 and 2.55 % in the CI run of commit ef339fc. peak_output at ss_1v08_m40c read -31.60 and -28.09 dBm at 4 and 8 GHz, against -31.51 and -28.06 dBm, with the same unit headroom to 2 mV. step_nominal read 0.081 against 0.070 %. The pulse, peak_output and step_nominal testbenches now run trapezoidal at a 14th of the period. The times are single runs beside three to five others on the machine.
 
-**wake_up held 0.2 ns steps through 505 ns.** The macro is static after about 110 ns, so steps of up to 1 ns now cover the tail. At ss_1v08_m40c the wake-up read 41.3, 67.2 and 103.2 ns at codes 63, 16 and 8, against 40.2, 66.9 and 102.7 ns, in 36 s against 100 s.
+**wake_up held 0.2 ns steps through 505 ns.** The macro is static after about 110 ns, so longer steps can cover the tail. With steps of up to 1 ns the wake-up at code 63 read 41.3 against 40.2 ns at ss_1v08_m40c, in 36 s against 100 s, but 35.7 against 39.4 ns at tt_1v20_25c (CI run of commit 27d8d06). Steps of up to 0.5 ns read 40.5 and 38.1 ns, and 54 s at ss_1v08_m40c, so wake_up now takes those.
 
 **Fewer parallel runs did not save CPU time.** A whole CI run with eight testbenches at once (commit 4897272) took 159.0 CPU-minutes, and one with at most four (commit ef339fc) 157.3, with the pulse testbench at 17.6 and 18.0 minutes a corner. The sign-off runs at its default again.
 
