@@ -17,26 +17,26 @@ The polarity switch is drawn inside envelope_dac, and the baseband filter sits b
 
 ## Results
 
-The figures below come from one run of `.ci/run` in a clean clone of commit ef339fc, which ran `signoff run` on both configurations in signoff/. The limits are the specification's. The typical column is tt_1v20_25c, and the worst column is the worst over tt_1v20_25c, ss_1v08_m40c and ff_1v32_85c (and over the LO frequencies and mismatch samples where the row has them). The margin is the worst figure's distance from the limit. The I-path array is drawn, so every testbench simulates its extraction (with parallel units merged); every other block is a schematic with junction areas and estimated wire loads. The real-number model is not built yet.
+The figures below come from one run of `.ci/run` in a clean clone of commit 27d8d06, which ran `signoff run` on both configurations in signoff/. The rows that wake_up gives (the wake-up, mixer_gate_parked and the amplitude DAC's transfer) come from `signoff sim` runs of wake_up at each corner on commit 62ae5b3, which holds that testbench to shorter steps. The limits are the specification's. The typical column is tt_1v20_25c, and the worst column is the worst over tt_1v20_25c, ss_1v08_m40c and ff_1v32_85c (and over the LO frequencies and mismatch samples where the row has them). The margin is the worst figure's distance from the limit. The I-path array is drawn, so every testbench simulates its extraction (with parallel units merged); every other block is a schematic with junction areas and estimated wire loads. The real-number model is not built yet.
 
 | Row | Limit | Typical | Worst, where | Margin | Netlist | Status |
 |---|---|---|---|---|---|---|
-| Whole circuit at typical, shape error of the raised-cosine X then Y pair (pulse_typical) | at most 5 % | 2.19 % | tt only | 2.81 % | extracted array | met |
-| Whole circuit at every corner, shape error (pulse_corners) | at most 5 % | 2.19 % | 2.55 %, ff_1v32_85c | 2.45 % | extracted array | met |
-| Carrier lead of Y over X in the pulse testbench | 90 deg | 90.02 deg | 90.02 to 90.77 deg | | extracted array | printed |
-| Peak output at full scale into 50 ohm, 4 / 5.6 / 8 GHz (peak_output) | at least -40 dBm | -31.4 / -29.9 / -28.7 dBm | -31.5 dBm, ss_1v08_m40c, 4 GHz | 8.5 dB | extracted array | met |
-| Wake-up to within 1% at code 63 (wake_up) | at most 200 ns | 39.4 ns | 45.3 ns, ff_1v32_85c | 155 ns | extracted array | met |
-| Wake-up at code 16 and code 8 (printed for the settle count) | none | 53.7 and 83.9 ns | 66.9 and 102.7 ns, ss_1v08_m40c | | extracted array | printed |
+| Whole circuit at typical, shape error of the raised-cosine X then Y pair (pulse_typical) | at most 5 % | 2.23 % | tt only | 2.77 % | extracted array | met |
+| Whole circuit at every corner, shape error (pulse_corners) | at most 5 % | 2.23 % | 2.61 %, ff_1v32_85c | 2.39 % | extracted array | met |
+| Carrier lead of Y over X in the pulse testbench | 90 deg | 89.77 deg | 89.77 to 91.14 deg | | extracted array | printed |
+| Peak output at full scale into 50 ohm, 4 / 5.6 / 8 GHz (peak_output) | at least -40 dBm | -31.4 / -29.8 / -28.7 dBm | -31.6 dBm, ss_1v08_m40c, 4 GHz | 8.4 dB | extracted array | met |
+| Wake-up to within 1% at code 63 (wake_up) | at most 200 ns | 38.1 ns | 45.1 ns, ff_1v32_85c | 155 ns | extracted array | met |
+| Wake-up at code 16 and code 8 (printed for the settle count) | none | 53.8 and 84.1 ns | 67.0 and 102.9 ns, ss_1v08_m40c | | extracted array | printed |
 | Sleep current, LO static (sleep_current) | at most 20 uA | 0.043 uA | 2.46 uA, ff_1v32_85c | 17.5 uA | extracted array | met |
 | Sleep current with logic levels from the far end of the logic supply (sleep_current_far_logic) | at most 20 uA | 0.043 uA | 2.46 uA, ff_1v32_85c | 17.5 uA | extracted array | met |
-| Envelope step error under mismatch, 30 samples, parked (step_error) | at most 2 % | | 0.245 %, sample 12 | 1.76 % | extracted array | met |
-| Step error of the drawn array alone, 30 samples (array_step_error) | at most 2 % | | 0.249 %, sample 12 | 1.75 % | extracted array | met |
-| Nominal step error with the LO running at 5.6 GHz (step_error_nominal) | at most 2 % | 0.032 % | 0.070 %, ss_1v08_m40c | 1.93 % | extracted array | met |
-| Carrier phase error, 4 / 5.6 / 8 GHz (phase_error) | at most 5 deg | 1.16 / 1.05 / 0.66 deg | 1.56 deg, ff_1v32_85c, 4 GHz | 3.44 deg | extracted array | met |
-| Carrier phase error, stretch | at most 2 deg | 1.16 / 1.05 / 0.66 deg | 1.56 deg, ff_1v32_85c, 4 GHz | 0.44 deg | extracted array | met (stretch) |
+| Envelope step error under mismatch, 30 samples, parked (step_error) | at most 2 % | | 0.250 %, sample 12 | 1.75 % | extracted array | met |
+| Step error of the drawn array alone, 30 samples (array_step_error) | at most 2 % | | 0.253 %, sample 12 | 1.75 % | extracted array | met |
+| Nominal step error with the LO running at 5.6 GHz (step_error_nominal) | at most 2 % | 0.045 % | 0.081 %, ss_1v08_m40c | 1.92 % | extracted array | met |
+| Carrier phase error, 4 / 5.6 / 8 GHz (phase_error) | at most 5 deg | 1.11 / 1.21 / 0.69 deg | 1.56 deg, ff_1v32_85c, 5.6 GHz | 3.44 deg | extracted array | met |
+| Carrier phase error, stretch | at most 2 deg | 1.11 / 1.21 / 0.69 deg | 1.56 deg, ff_1v32_85c, 5.6 GHz | 0.44 deg | extracted array | met (stretch) |
 | I to Q gate phase at 8 GHz under mismatch, 30 samples (quadrature_phase_mismatch) | at most 5 deg | | 4.05 deg, sample 10 | 0.95 deg | schematic | met |
-| Analog active power, X and Y pi pulses at 5.6 GHz (active_power) | at most 10 mW | 6.51 mW | tt only | 3.49 mW | extracted array | met |
-| Analog active power, stretch | at most 4 mW | 6.51 mW | tt only | | extracted array | missed (stretch) |
+| Analog active power, X and Y pi pulses at 5.6 GHz (active_power) | at most 10 mW | 6.49 mW | tt only | 3.51 mW | extracted array | met |
+| Analog active power, stretch | at most 4 mW | 6.49 mW | tt only | | extracted array | missed (stretch) |
 | Least unit source headroom, Vsd minus Vdsat, LO running (unit_headroom) | at least 0.05 V | 0.488 V | 0.295 V, ss_1v08_m40c, 8 GHz | 0.245 V | extracted array | met |
 | Polarity switch drop, LO running (polarity_switch_drop) | at most 0.1 V | 9 mV | 13 mV, ss_1v08_m40c, 8 GHz | 87 mV | extracted array | met |
 | Mixer gate swing, 4 / 5.6 / 8 GHz (lo_gate_swing) | at least 80 % of vdd | 102 / 103 / 97 % | 91.9 %, ss_1v08_m40c, 8 GHz | 11.9 % | schematic | met |
@@ -109,23 +109,25 @@ The static testbenches (peak_output, phase_error, wake_up, step_error, step_nomi
 
 Every testbench with the LO running holds its timestep to a fixed fraction of the LO period, with trapezoidal integration, reltol 2e-3 and trtol 14 in the deck. pulse, peak_output and step_nominal take a 14th of the period, and phase_error a 17th, because its sub-degree figure is the most sensitive to the step. Unbounded steps rejected about a quarter of the timepoints. Against a run at reltol 1e-4 with 2 ps steps, phase_error reads 0.69 against 0.72 degrees at tt_1v20_25c and 8 GHz, and 1.52 against 1.26 degrees at ff_1v32_85c and 4 GHz. step_error and array_step sweep the number of enabled segments in one DC sweep for each mismatch sample. The design notes give the comparison runs.
 
-One whole run of `.ci/run` in a clean clone of commit ef339fc took 44.1 minutes on 8 cores and 157.3 CPU-minutes (user time). That commit ran the sign-off with at most four testbenches at once. The run before it, of commit 4897272 with eight at once and the same testbenches, took 34.9 minutes and 159.0 CPU-minutes, so the limit was dropped again. Both are over the 150 CPU-minutes that the whole of `make test` must fit in, by about 5%. The pulse testbench takes about 18 minutes a corner, inside its 20. The table gives the elapsed minutes of each testbench's ngspice runs in the run of commit ef339fc, summed over its runs. No more than four runs shared the 8 cores, so these minutes are close to the CPU time.
+One whole run of `.ci/run` in a clean clone of commit 27d8d06 took 25.3 minutes on 8 cores and 115.1 CPU-minutes (user time), inside the 150 CPU-minutes that the whole of `make test` must fit in. The pulse testbench took about 12.3 minutes a corner, inside its 20. The table gives the elapsed minutes of each testbench's ngspice runs in that run, summed over its runs. Up to eight runs shared the 8 cores, so these minutes are close to the CPU time. The run before the cuts of that commit, of commit ef339fc, took 157.3 CPU-minutes.
 
 | Testbench | Runs | Minutes |
 |---|---|---|
-| pulse | 3 | 53.9 |
-| phase_error | 9 | 37.9 |
-| peak_output | 9 | 17.2 |
-| step_nominal | 3 | 12.5 |
-| step_error | 30 | 8.7 |
-| array_step (envelope_dac configuration) | 30 | 6.1 |
-| wake_up | 3 | 4.9 |
-| quadrature | 30 | 4.8 |
-| lo_startup | 9 | 3.2 |
+| pulse | 3 | 36.8 |
+| phase_error | 9 | 33.2 |
+| peak_output | 9 | 15.1 |
+| step_nominal | 3 | 9.1 |
+| quadrature | 30 | 5.1 |
+| lo_startup | 9 | 3.8 |
+| step_error | 30 | 3.5 |
+| array_step (envelope_dac configuration) | 30 | 2.7 |
+| wake_up | 3 | 1.8 |
+| sleep_current | 3 | 1.3 |
 | bias_startup | 3 | 1.2 |
-| sleep_current | 3 | 1.1 |
 | bias_startup under fault_circuit | 3 | 1.0 |
 | lo_stability | 3 | 0.1 |
+
+wake_up ran with steps of up to 1 ns in that run. It now holds 0.5 ns steps, and its three corners took about 2.4 CPU-minutes in single runs on commit 62ae5b3.
 
 `make layout` takes about 2.4 CPU-minutes, once for the build and once more in the layout fault's copy. The sequencer's tests, the Python tests, DRC, LVS and extraction take a few minutes more.
 
