@@ -15,8 +15,7 @@ all: rtl
 pulse: rtl layout
 	$(SIGNOFF) sim $(CONFIG) pulse --corner tt_1v20_25c
 	$(PYTHON) -m scripts.plot_pulse $(PULSE_DIR)/pulse_record.txt build/pulse.png \
-		--flo 5.6e9 --lo-start 62e-9 --leakage 74.5e-9 78.5e-9 \
-		--title "pulse testbench, tt_1v20_25c, 5.6 GHz LO, extracted array"
+		--title "pulse testbench, tt_1v20_25c, extracted array"
 
 # Draw the I-path envelope DAC and extract it with parallel devices merged
 MAGIC_RC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
@@ -36,10 +35,11 @@ test-python:
 	$(PYTHON) -m pytest -q tests
 
 stimulus-check:
-	@echo "stimulus-check: regenerating the pulse testbench's host sequence"
+	@echo "stimulus-check: regenerating the pulse testbench's host sequence and timeline"
 	@mkdir -p build
-	$(PYTHON) scripts/host_stimulus.py build/pulse_host.txt
+	$(PYTHON) scripts/host_stimulus.py build/pulse_host.txt build/pulse_timeline.inc
 	cmp build/pulse_host.txt tests/cases/pulse_host.txt
+	cmp build/pulse_timeline.inc tests/cases/pulse_timeline.inc
 
 signoff: rtl layout
 	@for config in signoff/*.toml; do \

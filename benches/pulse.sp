@@ -8,8 +8,11 @@ whole modulator with its sequencer playing a raised-cosine X then Y pulse pair
 vdd vdd 0 {vdd}
 vddd vddd 0 {vddd}
 
-* test set: quadrature LO from 62 ns, 50 ohm load
-.param flo=5.6e9 lo_start=62n
+* test set: quadrature LO from lo_start, 50 ohm load
+* The LO start and the leakage window come from the include, which scripts/host_stimulus.py
+* writes with the host sequence.
+.include $ROOT/tests/cases/pulse_timeline.inc
+.param flo=5.6e9
 vip source_ip 0 sin(0 0.4 {flo} {lo_start} 0 0)
 vin source_in 0 sin(0 0.4 {flo} {lo_start} 0 180)
 vqp source_qp 0 sin(0 0.4 {flo} {lo_start} 0 90)
@@ -228,6 +231,12 @@ xdut vdd 0 lo_ip lo_in lo_qp lo_qn rf_out power_down lo_enable polarity_i polari
 .tran {1/(14*flo)} 132n 0 {1/(14*flo)}
 .save v(rf_out) v(vdd) i(vdd)
 
+* LO frequency and timeline of this run, for the envelope measurement
+.csparam flo={flo}
+.csparam lo_start={lo_start}
+.csparam leakage_from={leakage_from}
+.csparam leakage_to={leakage_to}
+
 .control
 * ngspice lowers trtol to 1 in any deck with XSPICE devices
 set xtrtol=14
@@ -235,6 +244,10 @@ run
 * resample the record on the step grid for the envelope script
 linearize v(rf_out) v(vdd) i(vdd)
 wrdata pulse_record.txt v(rf_out) v(vdd) i(vdd)
+
+* write the run's LO frequency and timeline in full precision beside the record
+set numdgt=10
+print flo lo_start leakage_from leakage_to > pulse_timeline.txt
 .endc
 
 .end

@@ -1,12 +1,16 @@
 """Envelope measurement of a drive burst."""
 
 import argparse
+import math
+import os
 import sys
 
 import numpy as np
 
 PULSE_LENGTH = 22e-9
 SAMPLES_PER_PERIOD = 32
+TIMELINE_FILE = "pulse_timeline.txt"
+TIMELINE_NAMES = ("flo", "lo_start", "leakage_from", "leakage_to")
 
 
 class MeasurementError(Exception):
@@ -38,6 +42,56 @@ def load_columns(path, count):
     if np.any(np.diff(time) <= 0):
         raise MeasurementError(f"{path}: time is not increasing")
     return time, [data[:, 2 * index + 1] for index in range(count)]
+
+
+def read_timeline(path):
+    """LO frequency, LO start and leakage window that a pulse run wrote as name = value lines."""
+    try:
+        with open(path) as handle:
+            lines = handle.read().split("\n")
+    except OSError as error:
+        raise MeasurementError(f"cannot read {path}: {error}")
+    values = {}
+    for number, line in enumerate(lines, 1):
+        if not line.strip():
+            continue
+        name, separator, value = (field.strip() for field in line.partition("="))
+        if not separator or name not in TIMELINE_NAMES or name in values:
+            raise MeasurementError(f"{path}:{number}: unexpected line: {line.strip()[:60]}")
+        try:
+            values[name] = float(value)
+        except ValueError:
+            raise MeasurementError(f"{path}:{number}: not a number: {value[:60]}")
+        if not math.isfinite(values[name]):
+            raise MeasurementError(f"{path}:{number}: not a finite number: {value[:60]}")
+    missing = [name for name in TIMELINE_NAMES if name not in values]
+    if missing:
+        raise MeasurementError(f"{path}: no {', '.join(missing)}")
+    if not values["flo"] > 0:
+        raise MeasurementError(f"{path}: LO frequency is not positive")
+    if not values["leakage_from"] < values["leakage_to"]:
+        raise MeasurementError(f"{path}: leakage window ends before it starts")
+    return values
+
+
+def add_timeline_options(parser):
+    parser.add_argument("--flo", type=float, help="LO frequency, read from the run's timeline when not given")
+    parser.add_argument("--lo-start", type=float, help="time at which the LO cosine has phase 0")
+    parser.add_argument("--leakage", type=float, nargs=2, metavar=("FROM", "TO"))
+    parser.add_argument("--timeline", help=f"the run's timeline file, by default {TIMELINE_FILE} beside the record")
+
+
+def resolve_timeline(options):
+    """flo, LO start and leakage window from the options, and from the run's timeline for any not given."""
+    if options.flo is not None and options.lo_start is not None and options.leakage is not None:
+        return options.flo, options.lo_start, tuple(options.leakage)
+    path = options.timeline or os.path.join(os.path.dirname(options.record), TIMELINE_FILE)
+    print(f"envelope: reading the timeline in {path}", file=sys.stderr)
+    timeline = read_timeline(path)
+    flo = timeline["flo"] if options.flo is None else options.flo
+    lo_start = timeline["lo_start"] if options.lo_start is None else options.lo_start
+    leakage = (timeline["leakage_from"], timeline["leakage_to"]) if options.leakage is None else tuple(options.leakage)
+    return flo, lo_start, leakage
 
 
 def demodulate(time, signal, flo, reference_time):
@@ -115,6 +169,14 @@ def measure_pulses(time, signal, flo, reference_time, leakage_window, names=("x"
     return results, abs(leakage)
 
 
+def leakage_dbc(leakage, peaks):
+    """LO leakage in dB against the smaller pulse peak, the worst case."""
+    smallest = min(peaks)
+    if not (leakage > 0 and smallest > 0):
+        raise MeasurementError("leakage or pulse peak is not positive")
+    return 20.0 * math.log10(leakage / smallest)
+
+
 def wrap_degrees(angle):
     return (angle + 180.0) % 360.0 - 180.0
 
@@ -130,16 +192,16 @@ def mean_power(time, current, voltage, start, end):
 def main(arguments=None):
     parser = argparse.ArgumentParser(description="Shape error, carrier phase and power of an X then Y burst")
     parser.add_argument("record", help="wrdata file: time, v(rf_out), time, v(vdd), time, i(vdd supply)")
-    parser.add_argument("--flo", type=float, required=True)
-    parser.add_argument("--lo-start", type=float, required=True, help="time at which the LO cosine has phase 0")
-    parser.add_argument("--leakage", type=float, nargs=2, required=True, metavar=("FROM", "TO"))
+    add_timeline_options(parser)
     options = parser.parse_args(arguments)
 
     try:
-        print(f"envelope: reading {options.record}", file=sys.stderr)
+        flo, lo_start, leakage_window = resolve_timeline(options)
+        print(f"envelope: reading {options.record} at a {flo / 1e9:.4g} GHz LO", file=sys.stderr)
         time, (signal, supply, current) = load_columns(options.record, 3)
-        pulses, leakage = measure_pulses(time, signal, options.flo, options.lo_start, options.leakage)
+        pulses, leakage = measure_pulses(time, signal, flo, lo_start, leakage_window)
         x_pulse, y_pulse = pulses["x"], pulses["y"]
+        leakage_worst = leakage_dbc(leakage, (x_pulse["peak"], y_pulse["peak"]))
         start = x_pulse["centre"] - PULSE_LENGTH / 2
         end = y_pulse["centre"] + PULSE_LENGTH / 2
         power = mean_power(time, current, supply, start, end)
@@ -154,6 +216,7 @@ def main(arguments=None):
     print(f"peak_y_mv = {1e3 * y_pulse['peak']:.4g}")
     print(f"y_lead_deg = {wrap_degrees(y_pulse['phase_deg'] - x_pulse['phase_deg']):.4g}")
     print(f"leakage_mv = {1e3 * leakage:.4g}")
+    print(f"leakage_dbc = {leakage_worst:.4g}")
     print(f"active_power_mw = {1e3 * power:.4g}")
     return 0
 

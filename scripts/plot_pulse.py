@@ -16,20 +16,19 @@ def main(arguments=None):
     parser = argparse.ArgumentParser(description="Plot a burst record and its envelope")
     parser.add_argument("record")
     parser.add_argument("output")
-    parser.add_argument("--flo", type=float, required=True)
-    parser.add_argument("--lo-start", type=float, required=True)
-    parser.add_argument("--leakage", type=float, nargs=2, required=True)
-    parser.add_argument("--title", default="")
+    envelope.add_timeline_options(parser)
+    parser.add_argument("--title", default="", help="title, followed by the LO frequency of the run")
     options = parser.parse_args(arguments)
 
     try:
+        flo, lo_start, leakage_window = envelope.resolve_timeline(options)
         time, (signal, _, _) = envelope.load_columns(options.record, 3)
-        pulses, _ = envelope.measure_pulses(time, signal, options.flo, options.lo_start, options.leakage)
-        grid, baseband = envelope.demodulate(time, signal, options.flo, options.lo_start)
+        pulses, _ = envelope.measure_pulses(time, signal, flo, lo_start, leakage_window)
+        grid, baseband = envelope.demodulate(time, signal, flo, lo_start)
     except envelope.MeasurementError as error:
         print(f"plot_pulse: error: {error}", file=sys.stderr)
         return 1
-    quiet = (grid > options.leakage[0]) & (grid < options.leakage[1])
+    quiet = (grid > leakage_window[0]) & (grid < leakage_window[1])
     amplitude = np.abs(baseband - np.mean(baseband[quiet]))
 
     # draw the burst with its envelope and the fitted ideal pulses
@@ -49,7 +48,8 @@ def main(arguments=None):
     axis.set_xlim(1e9 * start, 1e9 * end)
     axis.set_xlabel("time (ns)")
     axis.set_ylabel("voltage into 50 ohm (mV)")
-    axis.set_title(options.title, fontsize=9)
+    title = f"{options.title}, {flo / 1e9:.3g} GHz LO" if options.title else f"{flo / 1e9:.3g} GHz LO"
+    axis.set_title(title, fontsize=9)
     axis.legend(loc="lower right", fontsize=8)
     figure.tight_layout()
     figure.savefig(options.output)

@@ -1,9 +1,11 @@
 """Tests of the burst envelope measurement."""
 
+import math
+
 import numpy as np
 import pytest
 
-from scripts import envelope
+from scripts import envelope, plot_pulse
 
 FLO = 5.6e9
 LO_START = 5e-9
@@ -41,8 +43,19 @@ def run(tmp_path, columns):
     return path
 
 
-def measured(capsys, path):
-    code = envelope.main([str(path), "--flo", str(FLO), "--lo-start", str(LO_START), "--leakage", "10e-9", "20e-9"])
+TIMING = ["--flo", str(FLO), "--lo-start", str(LO_START), "--leakage", "10e-9", "20e-9"]
+
+
+def write_timeline(directory, flo=FLO, text=None):
+    path = directory / envelope.TIMELINE_FILE
+    if text is None:
+        text = f"flo = {flo:.10e}\nlo_start = {LO_START:.10e}\nleakage_from = 1.0e-08\nleakage_to = 2.0e-08\n"
+    path.write_text(text)
+    return path
+
+
+def measured(capsys, path, options=TIMING):
+    code = envelope.main([str(path)] + list(options))
     output = capsys.readouterr().out
     figures = {}
     for line in output.splitlines():
@@ -92,6 +105,19 @@ def test_y_lead_has_its_sign(tmp_path, capsys):
     assert lagging["y_lead_deg"] == pytest.approx(-90.0, abs=1.0)
 
 
+def test_leakage_in_dbc_is_against_the_smaller_peak_in_either_order(tmp_path, capsys):
+    expected = 20 * math.log10(3.0 / 20.0)
+    _, x_smaller = measured(capsys, run(tmp_path, burst(x_peak=0.02, y_peak=0.04)))
+    _, y_smaller = measured(capsys, run(tmp_path, burst(x_peak=0.04, y_peak=0.02)))
+    assert x_smaller["leakage_dbc"] == pytest.approx(expected, abs=0.1)
+    assert y_smaller["leakage_dbc"] == pytest.approx(expected, abs=0.1)
+
+
+def test_leakage_in_dbc_follows_the_peak(tmp_path, capsys):
+    _, figures = measured(capsys, run(tmp_path, burst(x_peak=0.04, y_peak=0.04)))
+    assert figures["leakage_dbc"] == pytest.approx(20 * math.log10(3.0 / 40.0), abs=0.1)
+
+
 def test_power_is_mean_supply_power(tmp_path, capsys):
     _, figures = measured(capsys, run(tmp_path, burst()))
     assert figures["active_power_mw"] == pytest.approx(2.4, rel=0.01)
@@ -118,3 +144,69 @@ def test_single_pulse_fails(tmp_path, capsys):
     code, figures = measured(capsys, run(tmp_path, (time, signal, supply, current)))
     assert code == 1
     assert figures == {}
+
+
+def test_timeline_of_the_run_stands_in_for_the_options(tmp_path, capsys):
+    path = run(tmp_path, burst(y_peak=0.04))
+    _, given = measured(capsys, path)
+    write_timeline(tmp_path)
+    code, read = measured(capsys, path, options=[])
+    assert code == 0
+    assert read == given
+    assert read["peak_y_mv"] == pytest.approx(40.0, rel=0.01)
+
+
+def test_timeline_sets_the_lo_frequency(tmp_path, capsys):
+    flo = 8e9
+    time = np.arange(0.0, 90e-9, 2e-12)
+    signal = 0.02 * envelope.raised_cosine(time, CENTRES[0]) * np.cos(2 * np.pi * flo * (time - LO_START))
+    signal -= 0.02 * envelope.raised_cosine(time, CENTRES[1]) * np.sin(2 * np.pi * flo * (time - LO_START))
+    signal += 0.001 * np.cos(2 * np.pi * flo * (time - LO_START))
+    path = run(tmp_path, (time, signal, np.full_like(time, 1.2), np.full_like(time, -2e-3)))
+    write_timeline(tmp_path, flo=flo)
+    code, figures = measured(capsys, path, options=[])
+    assert code == 0
+    assert figures["peak_x_mv"] == pytest.approx(20.0, rel=0.01)
+    assert figures["shape_error_pct"] < 0.3
+    assert figures["y_lead_deg"] == pytest.approx(90.0, abs=1.0)
+
+
+def test_given_options_need_no_timeline(tmp_path, capsys):
+    path = run(tmp_path, burst())
+    write_timeline(tmp_path, text="flo = garbled\n")
+    code, figures = measured(capsys, path)
+    assert code == 0
+    assert figures["peak_x_mv"] == pytest.approx(20.0, rel=0.01)
+
+
+def test_missing_timeline_fails(tmp_path, capsys):
+    code, figures = measured(capsys, run(tmp_path, burst()), options=["--flo", str(FLO)])
+    assert code == 1
+    assert figures == {}
+
+
+@pytest.mark.parametrize("text", [
+    "flo = 5.6e9\nlo_start = 5e-9\nleakage_from = 1e-8\n",
+    "flo = 5.6e9\nlo_start = 5e-9\nleakage_from = 1e-8\nleakage_to = 2e-8x\n",
+    "flo = 5.6e9\nlo_start = 5e-9\nleakage_from = 1e-8\nleakage_to = 2e-8\nflo = 8e9\n",
+    "flo 5.6e9\nlo_start = 5e-9\nleakage_from = 1e-8\nleakage_to = 2e-8\n",
+    "flo = 5.6e9\nlo_start = 5e-9\nleakage_from = 2e-8\nleakage_to = 1e-8\n",
+    "flo = nan\nlo_start = 5e-9\nleakage_from = 1e-8\nleakage_to = 2e-8\n",
+    "",
+])
+def test_garbled_timeline_fails(tmp_path, capsys, text):
+    path = run(tmp_path, burst())
+    write_timeline(tmp_path, text=text)
+    code, figures = measured(capsys, path, options=[])
+    assert code == 1
+    assert figures == {}
+
+
+def test_plot_reads_the_timeline(tmp_path, capsys):
+    path = run(tmp_path, burst())
+    output = tmp_path / "pulse.png"
+    assert plot_pulse.main([str(path), str(output)]) == 1
+    assert not output.exists()
+    write_timeline(tmp_path)
+    assert plot_pulse.main([str(path), str(output), "--title", "test burst"]) == 0
+    assert output.stat().st_size > 1000
