@@ -6,6 +6,7 @@ CONFIG := signoff/cruxpulse.toml
 PULSE_DIR := build/signoff/cruxpulse.sim.pulse/spec/pulse/tt_1v20_25c
 
 include rtl/rtl.mk
+include model/model.mk
 
 .PHONY: all pulse test test-python signoff stimulus-check layout crossed
 

@@ -46,7 +46,7 @@ The plan was read by reviewers who had no part in it, each with the requirement 
      - low
      - A 100 ohm series resistor in front of a current source set no pole. The pole came from the shunt capacitor against the mixer's input resistance and moved from 0.35 to 1 GHz over corners.
      - The series resistor dominates the mixer's input resistance, so the pole stays within 0.3 to 0.7 GHz.
-     - The baseband filter pole printed by the model's block run at every corner, which is not built yet and stays pending.
+     - The model bench's AC run of each path with the mixer parked, at every corner (row baseband_pole, 0.3 to 0.7 GHz). The same bench prints the pole with the LO switching, which is lower (0.24 GHz at ss_1v08_m40c and 5.6 GHz), and the model takes that one while lo_enable is high. The planted fault fault_circuit_model, a filter capacitor a decade small, fails the row.
    * - R8
      - low
      - Two plain inverters give the steering pair make-before-break only when enabling. When disabling, both devices are briefly off and the segment node glitches by 20 to 40 mV.
@@ -66,7 +66,7 @@ The plan was read by reviewers who had no part in it, each with the requirement 
      - medium
      - vdd and vddd may differ, but every corner sets them equal. At vdd 1.32 V and vddd 1.08 V, fast and hot, asleep after a waveform with every weight at 63, each vdd receiver's PMOS sees 0.24 V of gate drive and leaks about 300 times its off current, some 20 uA for 66 receivers.
      - Every vdd receiver of a logic input is gated by analog_awake, with its output held at vdd or the leaking PMOS in series with one held fully off.
-     - The sleep_current testbench runs a second macro whose logic levels come from the far end of the logic supply range, with every weight high, and reports the worse (row sleep_current_far_logic, 1.81 uA at ff_1v32_85c in the sign-off run).
+     - The sleep_current testbench runs a second macro whose logic levels come from the far end of the logic supply range, with every weight high, and reports the worse (row sleep_current_far_logic, 2.46 uA at ff_1v32_85c in the CI run of commit 27d8d06).
    * - S2
      - medium
      - The host asserts trigger and writes an amplitude register in the same cycle. Both were legal, so the pulse played on a drifting amplitude line with no error flag.
@@ -121,7 +121,7 @@ The first cut on transistors was read as netlists and testbenches against the re
      - low
      - The amplitude DAC is non-linear at ss_1v08_m40c (code 16 gives 0.286 of full scale, code 8 gives 0.150).
      - Not corrected, because the cause is the 0.3 um units' drain-induced barrier lowering in weak inversion (the units' Vsd sits below the reference diode's at code 63 and above it at code 8), and a cascoded reference at the units' Vsd is not cheap. A unit at a fixed Vsd tracks the code within 2.4%. The drawn array, whose units are 0.5 um devices like the diode's, gives 0.519, 0.264 and 0.134 at ss_1v08_m40c.
-     - wake_up prints transfer_code32, transfer_code16 and transfer_code8 at every corner for the model.
+     - wake_up prints transfer_code32, transfer_code16 and transfer_code8 at every corner, and the model bench's block run measures the transfer at codes 8, 16, 32 and 63 at every corner and gives it to the model.
 
 Review of the changed plan
 --------------------------
@@ -182,3 +182,44 @@ The LO chain's split-gate bias (plan change 4) was fixed while it was being trie
      - The steal devices do not bring the gate biases back to the trip point at tt, and at ff_1v32_85c the biases cross to the wrong side of it by about 0.04 V, because the steal current moves faster with the corner than the 11 kohm feeds. A chain draws about 1.36 mW at tt and 5.6 GHz in the rebuild, against the planned 1.2 mW.
      - None in the circuit, because the swing holds at every corner (at least 91% of vdd at 8 GHz) and the whole macro stays well inside its 10 mW limit. The chain's power is 1.22 mW at tt and 5.6 GHz in the project's own run.
      - lo_gate_swing at every corner and LO, and active_power at tt.
+
+Review of the corner stage
+--------------------------
+
+The corner stage was read as netlists, testbenches and sign-off configurations, its whole-circuit pulse records were demodulated and plotted at ss_1v08_m40c and ff_1v32_85c, and its sequencer was played against its user guide with random and directed host sequences. G1 to G4 are repaired with the model. G5 waits for the sequencer's stock-flow work.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 7 38 30 20
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix or reason for none
+     - Covered by
+   * - G1
+     - medium
+     - A macro that draws nothing passed sleep_current, whose figures are printed as they are and which never showed the macro awake before power_down rose.
+     - The two macros of the testbench now start awake at code 63, drop both codes to 0, and then sleep. With the LO static the LO chains alone draw 1.5 to 3.8 mA whether or not the bias has started, so the awake total cannot tell an unbiased macro. The testbench prints the current that code 63 adds over code 0, which is the two paths' full scale. The sleep window opens 1 ms after power_down rises, because at ss_1v08_m40c the array's drains and the LO chains' trip-point nodes settle on leakage alone.
+     - Row awake_current, at least 900 uA at every corner (the two paths' 1 mA less the bias's 8% spread). A copy of the ss_1v08_m40c testbench with the bias core held off read 1,489 uA of total awake current but -0.12 uA added by code 63.
+   * - G2
+     - medium
+     - LO leakage is the carrier itself, so it drives the qubit on resonance while lo_enable is high. The pulse testbench read 0.154 mV against a 6.31 mV peak at tt_1v20_25c, and no figure held it.
+     - The pulse testbench prints leakage_dbc against the smaller pulse peak. The model takes the leakage at 4, 5.6 and 8 GHz from its mixer block run and adds it while the macro is awake and lo_enable is high. The host's rule that follows from it (lo_enable low away from pulses) belongs in the datasheet.
+     - The pulse testbench's leakage_dbc at every corner, and the model bench's leakage_mv.
+   * - G3
+     - low
+     - The pulse testbench's timeline was written in four places that had to change together (the stimulus script, the deck, the post line and the plot line).
+     - scripts/host_stimulus.py holds the timeline and writes the include that the deck reads. The deck writes its LO frequency and timeline beside its record, and the envelope measurement and the plot read them from there, so neither the post line nor the plot line holds a number.
+     - make stimulus-check, which regenerates the host file and the include and compares both with the committed ones, the envelope script's tests of a missing or garbled timeline, and the pulse row.
+   * - G4
+     - low
+     - The layout plot had no scale, and no document gave the drawn array's size or area.
+     - scripts/plot_layout.py draws the array on axes in um and prints its size, 144.93 by 184.80 um (26,782 um2).
+     - doc/envelope_dac_layout.png. The datasheet, which gives the size and area, is not written yet.
+   * - G5
+     - low
+     - A pulse plays, sleep is raised for two cycles and released while busy is still high, the settle count is 1, and an amplitude write is sampled four and five edges after the release. The write is refused, but the restart registers reload the settle counter anyway, so ready returns five cycles later than 8N cycles after the release.
+     - Not repaired yet. The RTL and the sequencer's user guide are to be made to agree in the sequencer's stock-flow work.
+     - The logic bench, which is not built yet and stays on the pending list.
+

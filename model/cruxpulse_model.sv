@@ -129,6 +129,10 @@ module cruxpulse_model (
     real  gain_q = 0.0;
     real  shift_i = 0.0;
     real  shift_q = 0.0;
+    real  switching_pole_i = FILTER_POLE_I;
+    real  switching_pole_q = FILTER_POLE_Q;
+    real  pole_i = FILTER_POLE_I;
+    real  pole_q = FILTER_POLE_Q;
     real  leakage_amplitude = 0.0;
     real  leakage_shift = 0.0;
     real  carrier;
@@ -157,9 +161,9 @@ module cruxpulse_model (
             reference_q = settle(reference_q, target_q, delay_q, tau_q);
         end
 
-        // Advance the baseband filters
-        baseband_i = drive_i + (baseband_i - drive_i) * $exp(-2.0 * PI * FILTER_POLE_I * elapsed);
-        baseband_q = drive_q + (baseband_q - drive_q) * $exp(-2.0 * PI * FILTER_POLE_Q * elapsed);
+        // Advance the baseband filters with the poles of the last interval
+        baseband_i = drive_i + (baseband_i - drive_i) * $exp(-2.0 * PI * pole_i * elapsed);
+        baseband_q = drive_q + (baseband_q - drive_q) * $exp(-2.0 * PI * pole_q * elapsed);
         last_event = now;
 
         // Follow the power state
@@ -233,6 +237,8 @@ module cruxpulse_model (
                               + interpolate(TRANSFORMER_FREQUENCIES, TRANSFORMER_PHASE_DEG, TRANSFORMER_POINTS, frequency));
                     shift_q = DEGREE * (interpolate(MIXER_FREQUENCIES, MIXER_PHASE_Q_DEG, MIXER_POINTS, frequency)
                               + interpolate(TRANSFORMER_FREQUENCIES, TRANSFORMER_PHASE_DEG, TRANSFORMER_POINTS, frequency));
+                    switching_pole_i = interpolate(MIXER_FREQUENCIES, SWITCHING_POLE_I, MIXER_POINTS, frequency);
+                    switching_pole_q = interpolate(MIXER_FREQUENCIES, SWITCHING_POLE_Q, MIXER_POINTS, frequency);
                     leakage_amplitude = interpolate(MIXER_FREQUENCIES, LEAKAGE, MIXER_POINTS, frequency);
                     leakage_shift = DEGREE * interpolate(MIXER_FREQUENCIES, LEAKAGE_PHASE_DEG, MIXER_POINTS, frequency);
                 end
@@ -252,6 +258,12 @@ module cruxpulse_model (
             leakage = 0.0;
         end
         rf_out = vss + carrier + leakage;
+
+        // Take the baseband pole for the next interval
+        // A switching mixer presents a higher input resistance than a parked one, whose
+        // switches are all on, so the pole with the LO running is the lower one.
+        pole_i = lo_enable === 1'b1 && lo_running ? switching_pole_i : FILTER_POLE_I;
+        pole_q = lo_enable === 1'b1 && lo_running ? switching_pole_q : FILTER_POLE_Q;
     end
 
 endmodule

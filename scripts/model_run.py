@@ -24,7 +24,7 @@ SCALARS = ["vdd", "full_scale_i", "full_scale_q", "unit_i", "unit_q", "filter_po
 TABLES = [
     ("transfer_codes", "transfer"), ("transfer_i", None), ("transfer_q", None),
     ("wake_codes", "wake"), ("wake_delay", None), ("wake_tau", None),
-    ("mixer_frequencies", "mixer"), ("mixer_gain_i", None), ("mixer_gain_q", None),
+    ("mixer_frequencies", "mixer"), ("switching_pole_i", None), ("switching_pole_q", None), ("mixer_gain_i", None), ("mixer_gain_q", None),
     ("mixer_phase_i_deg", None), ("mixer_phase_q_deg", None), ("leakage", None), ("leakage_phase_deg", None),
     ("transformer_frequencies", "transformer"), ("transformer_gain", None), ("transformer_phase_deg", None),
 ]
