@@ -127,15 +127,21 @@ def find_pulses(time, amplitude, fraction=0.2):
     return [(time[edges[index] + 1], time[edges[index + 1]]) for index in range(0, len(edges), 2)]
 
 
-def fit_pulse(time, amplitude, start, end, margin=2e-9):
-    """Best-fit gain and centre of the ideal raised cosine; rms error in % of the fitted peak."""
+def fit_pulse(time, amplitude, start, end, margin=2e-9, ideal=None):
+    """Best-fit gain and centre of an ideal envelope; rms error in % of the fitted peak.
+
+    ideal takes the time from the pulse's centre and defaults to the 22 ns raised cosine.
+    """
+    if ideal is None:
+        def ideal(offset):
+            return raised_cosine(offset, 0.0)
     guess = 0.5 * (start + end)
     window = (time > guess - PULSE_LENGTH / 2 - margin) & (time < guess + PULSE_LENGTH / 2 + margin)
     best = None
     for centre in guess + np.arange(-3e-9, 3e-9, 5e-12):
-        ideal = raised_cosine(time[window], centre)
-        gain = np.dot(amplitude[window], ideal) / np.dot(ideal, ideal)
-        error = np.sqrt(np.mean((amplitude[window] - gain * ideal) ** 2))
+        shape = ideal(time[window] - centre)
+        gain = np.dot(amplitude[window], shape) / np.dot(shape, shape)
+        error = np.sqrt(np.mean((amplitude[window] - gain * shape) ** 2))
         if best is None or error < best[2]:
             best = (centre, gain, error)
     centre, gain, error = best

@@ -1,7 +1,6 @@
 """Model bench: block runs, the real-number model, and the model against the transistors."""
 
 import math
-import os
 import sys
 from pathlib import Path
 
@@ -85,15 +84,7 @@ def measure(run_dir, header, netlist, corner):
 
 def main():
     try:
-        run_dir = os.environ["SIGNOFF_DIR"]
-        header = os.environ["SIGNOFF_HEADER"]
-        netlist = os.environ["SIGNOFF_NETLIST"]
-        corner = os.environ["SIGNOFF_CORNER"]
-    except KeyError as error:
-        progress(f"error: {error.args[0]} is not set")
-        return 1
-    try:
-        figures = measure(run_dir, header, netlist, corner)
+        figures = measure(*model_blocks.bench_environment())
     except (BenchError, model_blocks.BlockError, model_parameters.ParameterError, ModelError,
             MeasurementError) as error:
         progress(f"error: {error}")

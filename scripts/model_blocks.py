@@ -465,16 +465,18 @@ def write_parameters(run_dir, values):
     return path
 
 
+def bench_environment():
+    """Run folder, header, netlist and corner that the sign-off gives a command bench."""
+    names = ["SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_CORNER"]
+    missing = [name for name in names if name not in os.environ]
+    if missing:
+        raise BlockError(f"{', '.join(missing)} not set")
+    return [os.environ[name] for name in names]
+
+
 def main():
     try:
-        run_dir = os.environ["SIGNOFF_DIR"]
-        header = os.environ["SIGNOFF_HEADER"]
-        netlist = os.environ["SIGNOFF_NETLIST"]
-        corner = os.environ["SIGNOFF_CORNER"]
-    except KeyError as error:
-        progress(f"error: {error.args[0]} is not set")
-        return 1
-    try:
+        run_dir, header, netlist, corner = bench_environment()
         values = measure_blocks(run_dir, header, netlist, corner)
         path = write_parameters(run_dir, values)
         figures = block_figures(values)

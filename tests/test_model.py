@@ -172,3 +172,22 @@ def test_run_folder_in_the_source_tree_is_refused():
     with pytest.raises(model_run.ModelError):
         model_run.Model(PARAMETERS, ROOT / "model" / "run")
     assert not (ROOT / "model" / "run").exists()
+
+
+def pulse_with_poles(tmp_path, parked, switching):
+    values = dict(VALUES, filter_pole_i=[parked], filter_pole_q=[parked],
+                  switching_pole_i=[switching] * 3, switching_pole_q=[switching] * 3)
+    path = tmp_path / f"poles_{parked:.3g}_{switching:.3g}.txt"
+    model_parameters.write(path, values)
+    model = model_run.Model(path, tmp_path / f"run_{parked:.3g}_{switching:.3g}")
+    return pulse_figures(model.pulse(RAISED_COSINE, ENABLE_I, FLO, name="poles"))
+
+
+def test_pulse_takes_the_switching_pole(tmp_path, x_pulse):
+    typical_peak = x_pulse[0]
+    slow_switching_peak = pulse_with_poles(tmp_path, VALUES["filter_pole_i"][0], 50e6)[0]
+    slow_parked_peak = pulse_with_poles(tmp_path, 50e6, VALUES["switching_pole_i"][1])[0]
+    print(f"test_model: pulse peak {1e3 * typical_peak:.3f} mV, {1e3 * slow_switching_peak:.3f} mV with a "
+          f"50 MHz switching pole, {1e3 * slow_parked_peak:.3f} mV with a 50 MHz parked pole")
+    assert slow_switching_peak < 0.95 * typical_peak
+    assert slow_parked_peak == pytest.approx(typical_peak, rel=0.005)

@@ -155,6 +155,26 @@ phase_error now runs trapezoidal at a 17th of the period, which stays as close t
 
 **Fewer parallel runs did not save CPU time.** A whole CI run with eight testbenches at once (commit 4897272) took 159.0 CPU-minutes, and one with at most four (commit ef339fc) 157.3, with the pulse testbench at 17.6 and 18.0 minutes a corner. The sign-off runs at its default again.
 
+## Model and its block runs
+
+**The baseband pole falls when the LO switches.** The plan holds the pole within 0.3 to 0.7 GHz because the series resistor outweighs what lies beyond it. That holds with the mixer parked, where every switch is on: an AC run of each path at full scale gives 0.391, 0.324 and 0.448 GHz at tt_1v20_25c, ss_1v08_m40c and ff_1v32_85c. With the LO running, each switch conducts for half a period and the mixer's input resistance rises, so the DAC output settles more slowly after a current step. The settle of the I path's DAC output in the model's mixer run gives 0.341, 0.239 and 0.421 GHz at 5.6 GHz, and at ss_1v08_m40c it falls from 0.261 GHz at 4 GHz to 0.168 GHz at 8 GHz. The pulse rows hold at every corner, and the slow corner has the lowest shape error (1.83 %), because the staircase is smoothed more. The model therefore takes the parked pole while lo_enable is low and the switching pole, interpolated in LO frequency, while it is high. The row baseband_pole holds the parked pole, the figure that the plan's sizing rule sets. The figures are from `signoff sim signoff/cruxpulse.toml model` at each corner on commit dc2c4b1.
+
+**The mixer deck reads the switching pole without the array's own capacitance.** A DC current stands in for the DAC there, so the 88 fF of the array's output wiring is missing beside the 1.35 pF filter capacitor, and the switching pole reads about 6% high.
+
+**The mixer gain is above 2/pi.** It is referred to the transformer's gain for a differential primary current, while each mixer switch drives one half of the primary against the centre tap. The two excitations meet the transformer differently, so the ratio is not bounded by the switching function's 2/pi. The product of the two is what the model uses, and the model's peak output agrees with the transistors' within 0.12 dB at every corner.
+
+**A control block in the transistor peak run lost the testbench's measures.** The model bench runs the peak_output testbench as it is. With a `.control` block added to mark the end of the run, ngspice saved only the testbench's listed vectors, and the par() measures of the polarity switch's drop failed. The end mark is now a measure.
+
+**The wake-up at ff_1v32_85c overshoots by about 10% at code 63.** The model's wake-up is a dead time and one exponential fitted through the 50% point and the last exit from the 1% band, so its 1% time equals the transistors' (38.3 ns against wake_up's 38.1 ns at tt_1v20_25c, 45.1 ns against 45.1 ns at ff_1v32_85c), but the overshoot itself is not modelled.
+
+**Icarus takes no array parameters and no array arguments to functions.** Every table of the parameter file sits in one real array of the generated include, and each table's name is the index of its first entry.
+
+**Icarus reported an inline concatenation with a 66-bit part as unknown.** The model gathers its logic inputs into one vector before `$isunknown`.
+
+**The awake current did not show a biased macro.** With the LO static and lo_enable high, the LO chains bias themselves and the macro draws 1.5 to 3.8 mA awake whether or not the bias core has started. A copy of the sleep_current testbench at ss_1v08_m40c with the bias core held in its zero-current state drew 1,489 uA, which a bound on the total would pass. The row awake_current holds the current that code 63 adds over code 0 instead, which is 1,136 to 1,251 uA at the three corners and -0.12 uA in that copy.
+
+**The sleep current took a millisecond to settle at ss_1v08_m40c.** After power_down rises, the array's unit drains and the LO chains' trip-point nodes move to their sleep levels on leakage alone. At ss_1v08_m40c the current was 12% above its settled value 200 us after power_down, 1.5% at 1 ms and 0.7% at 2 ms, while ff_1v32_85c settles within about 3 us. The sleep window of the testbench runs from 1 to 2 ms after power_down, and steps of up to 100 us keep that to a few dozen timepoints.
+
 ## Sequencer
 
 **A single 4:1 read multiplexer stage left +0.05 ns of setup slack at fan-out 1 and went negative with fan-out.** It became two 2:1 stages on edges 1 and 2.
