@@ -17,7 +17,7 @@ The polarity switch is drawn inside envelope_dac, and the baseband filter sits b
 
 ## Results
 
-The figures below come from one run of `.ci/run` in a clean clone of commit 27d8d06, which ran `signoff run` on both configurations in signoff/. The rows that wake_up gives (the wake-up, mixer_gate_parked and the amplitude DAC's transfer) come from `signoff sim` runs of wake_up at each corner on commit 62ae5b3, which holds that testbench to shorter steps. The limits are the specification's. The typical column is tt_1v20_25c, and the worst column is the worst over tt_1v20_25c, ss_1v08_m40c and ff_1v32_85c (and over the LO frequencies and mismatch samples where the row has them). The margin is the worst figure's distance from the limit. The I-path array is drawn, so every testbench simulates its extraction (with parallel units merged); every other block is a schematic with junction areas and estimated wire loads. The real-number model is not built yet.
+The figures below come from one run of `.ci/run` in a clean clone of commit 2d51703, which ran `signoff run` on both configurations in signoff/. The limits are the specification's, and the rows marked as project rows are the project's own. The typical column is tt_1v20_25c, and the worst column is the worst over tt_1v20_25c, ss_1v08_m40c and ff_1v32_85c (and over the LO frequencies and mismatch samples where the row has them). The margin is the worst figure's distance from the limit. The I-path array is drawn, so every testbench simulates its extraction (with parallel units merged), and every other block is a schematic with junction areas and estimated wire loads. The model's rows are model figures: the real-number model takes its parameters from block runs at the same corner, which hold the extracted array, and model_agreement compares it with a transistor run.
 
 | Row | Limit | Typical | Worst, where | Margin | Netlist | Status |
 |---|---|---|---|---|---|---|
@@ -44,13 +44,21 @@ The figures below come from one run of `.ci/run` in a clean clone of commit 27d8
 | LO chain start-up, 4 / 8 GHz (lo_startup) | at most 200 ns | 3.6 / 6.3 ns | 9.2 ns, ss_1v08_m40c, 8 GHz | 191 ns | schematic | met |
 | LO feedback stage phase margin, input / driver loop (lo_stability) | at least 60 deg | 85.3 / 121.3 deg | 81.5 deg, ss_1v08_m40c | 21.5 deg | schematic | met |
 | Parked mixer gate, LO static and lo_enable low (mixer_gate_parked) | at least 90 % of vdd | 97.7 % | 97.0 %, ss_1v08_m40c | 7.0 % | extracted array | met |
-| Output spectral density 250 MHz below the LO (sideband_density) | at least 30 dB | | | | | model not built, pending |
-| Model against transistors on peak output (model_agreement) | at most 0.5 dB | | | | | model not built, pending |
+| Output spectral density 250 MHz below the LO for the 22 ns raised cosine, under the peak (sideband_density) | at least 30 dB | 57.2 dB | 56.4 dB, ff_1v32_85c | 26.4 dB | model | met |
+| Model against transistors on peak output at full scale, 5.6 GHz (model_agreement) | at most 0.5 dB | 0.02 dB | 0.12 dB, ff_1v32_85c | 0.38 dB | model against extracted array | met |
+| Baseband pole, mixer parked (baseband_pole, project row) | 0.3 to 0.7 GHz | 0.391 GHz | 0.324 GHz, ss_1v08_m40c | 0.024 GHz | extracted array | met |
+| Baseband pole with the LO switching at 5.6 GHz (printed, taken by the model) | none | 0.341 GHz | 0.239 GHz, ss_1v08_m40c | | schematic with a DC current for the DAC | printed |
+| Awake current that code 63 adds over code 0, LO static (awake_current, project row) | at least 900 uA | 1,215 uA | 1,136 uA, ss_1v08_m40c | 236 uA | extracted array | met |
+| LO leakage in the pulse testbench against the smaller pulse peak | none | -32.2 dBc | -30.5 dBc, ff_1v32_85c | | extracted array | printed |
 | Sequencer bench, reset test, flow slack and routing | | | | | | not built, pending |
 
-The drawn array is clean in the kit's KLayout DRC and matches its schematic in the sign-off's LVS, and `signoff run signoff/envelope_dac.toml` ends `SIGNOFF PASS`. `signoff run signoff/cruxpulse.toml` ends `SIGNOFF OPEN`, with 18 of its 25 items passed and every failure on the pending list. Both planted faults of this stage are caught: a bias start-up sense device tied to the PMOS mirror node fails bias_startup, and an unconnected bit track in the array fails LVS.
+The drawn array is clean in the kit's KLayout DRC and matches its schematic in the sign-off's LVS, and `signoff run signoff/envelope_dac.toml` ends `SIGNOFF PASS`. `signoff run signoff/cruxpulse.toml` ends `SIGNOFF OPEN`, with 22 of its 27 items passed and every failure (the sequencer's bench, reset test and flow) on the pending list. The three planted faults built so far are caught: a bias start-up sense device tied to the PMOS mirror node fails bias_startup, a baseband filter capacitor drawn a decade small moves the parked pole to 1.5 GHz and fails baseband_pole (and moves the model's rejection from 57.2 to 53.3 dB at tt_1v20_25c in a `signoff sim` run of a patched copy), and an unconnected bit track in the array fails LVS.
 
-The amplitude DAC's transfer, printed by wake_up for the model, is 0.516 to 0.519, 0.260 to 0.264 and 0.131 to 0.134 of the code 63 current at codes 32, 16 and 8 over the three corners (ideal 0.508, 0.254 and 0.127).
+The amplitude DAC's transfer, printed by wake_up, is 0.516 to 0.519, 0.260 to 0.264 and 0.131 to 0.134 of the code 63 current at codes 32, 16 and 8 over the three corners (ideal 0.508, 0.254 and 0.127). The model's block run gives the same to 0.002.
+
+The model's peak output agrees with the transistors' within 0.12 dB at every corner (-29.77 against -29.80 dBm at tt_1v20_25c). Its raised cosine rejects the density 250 MHz below the LO by 56.4 to 58.3 dB. The baseband pole is 0.32 to 0.45 GHz with the mixer parked, where the plan's sizing rule holds, but 0.24 to 0.42 GHz with the LO switching at 5.6 GHz, because a switching mixer's input resistance is higher. The model takes the switching pole while lo_enable is high, and the pulse rows, which see the switching pole, hold at every corner. The LO leakage is -30.5 dBc at ff_1v32_85c, so lo_enable must be low away from pulses.
+
+`make sweeps` (outside CI, on commit b892b33) played the five waveform families of the cryogenic pulse modulator paper on the model at each corner, and doc/model_sweeps.md gives the results. The raised cosine rejects by 56.4 to 59.1 dB, the clipped raised cosine and the triangle by only 41 to 46 dB, and the model's peak output stays between -31.7 and -28.1 dBm from 4 to 8 GHz. No run failed.
 
 The carrier phase error missed at ss_1v08_m40c (about 9 deg) until the polarity switch's gate drivers were sized for the switch gates. The 0.5 um drivers took 2.2 ns to turn the switches over after a polarity change on the extracted array, so both switches were off when the segments came on and the DAC charged the filter capacitor. The design notes give the cause and the runs.
 
@@ -66,7 +74,7 @@ Rows that are not met at every corner, and every part not built yet, are listed 
 
 ![The drawn I-path envelope DAC](doc/envelope_dac_layout.png)
 
-The layout plot is drawn by scripts/plot_layout.py from the GDS that `make layout` writes.
+The layout plot is drawn by scripts/plot_layout.py from the GDS that `make layout` writes, on axes in um. The array is 144.9 by 184.8 um (26,782 um2).
 
 ## Use
 
@@ -80,11 +88,15 @@ Run the project's tests, the whole sign-off of each configuration in signoff/, a
 
     make test
 
-CI runs `.ci/run`, which installs what the project uses and calls `make test`. `make test` draws the array first (`make layout`, about 2.4 CPU-minutes in Magic). The CPU time of each testbench is given below. `make pulse` takes about 20 CPU-minutes.
+CI runs `.ci/run`, which installs what the project uses and calls `make test`. `make test` draws the array first (`make layout`, about 2.4 CPU-minutes in Magic). The CPU time of each testbench is given below. `make pulse` takes about 10 CPU-minutes for the testbench at tt_1v20_25c, and 2.4 more in a fresh clone to draw the array.
 
 Run each block's shortest testbench once at the crossed corners, outside CI, and write doc/crossed_corners.md:
 
     make crossed
+
+Run the model's block runs at each corner, then play the five waveform families of the cryogenic pulse modulator paper and sweep the peak output from 4 to 8 GHz on the model, outside CI, and write doc/model_sweeps.md:
+
+    make sweeps
 
 
 ## Layout of the repository
@@ -94,40 +106,43 @@ Run each block's shortest testbench once at the crossed corners, outside CI, and
 | circuits/ | One SPICE subcircuit per block. modulator is the whole macro, modulator_core is the macro without its segment drivers, and envelope_path is one path's reference, DAC and filter |
 | layout/ | The Magic script that draws the I-path envelope_dac on the kit's device generators, and its extraction script |
 | rtl/ | The sequencer in SystemVerilog, its d_cosim wrapper and its user guide |
-| benches/ | One ngspice testbench per row, and shared testbench fixtures |
-| scripts/ | The burst envelope measurement, the pulse and layout plots, the host sequence generator, the crossed-corner report and the sequencer timing run |
+| model/ | The real-number SystemVerilog model of the macro, its Icarus testbench, and the make targets of the sweeps and the model's tests |
+| benches/ | One ngspice testbench per row, shared testbench fixtures, and in benches/model the model's block runs |
+| scripts/ | The burst envelope measurement, the model bench with its block runs, runner, spectrum measurement and sweeps, the pulse and layout plots, the host sequence and timeline generator, the crossed-corner report and the sequencer timing run |
 | signoff/ | The two sign-off configurations, the specification's limits and the pending list |
 | corners/ | The crossed corners, outside CI |
-| tests/ | Tests of the measurement script and the sequencer, testbench inputs in tests/cases and the planted faults in tests/faults |
-| doc/ | The design review table, the design notes, the crossed-corner results and the plots |
+| tests/ | Tests of the measurement scripts, the model and the sequencer, testbench inputs in tests/cases and the planted faults in tests/faults |
+| doc/ | The design review table, the design notes, the crossed-corner results, the model sweeps and the plots |
 
 ## Testbenches
 
-The whole-circuit testbench (pulse) runs the modulator with every block as transistors and the sequencer in Icarus through ngspice's d_cosim. The wrapper takes one input vector, and its 108 output bits leave as four ports listed from bit 107 down, because ivlng passes at most 32 bits a port (rtl/README.md gives the bit tables). A host sequence writes both amplitudes and a 56-cycle settle count, wakes the macro, stores the raised cosine (weights 9 26 41 53 60 63 60 53 41 26 9) as an X waveform on I and a Y waveform on Q, starts the LO at 62 ns with lo_enable landing 11 ns before the leakage window, and triggers X and Y back to back. The segment enables reach the macro through kit inverters on vddd. The weights, amplitudes, polarities, lo_enable and power_down, which change only between pulses, come through a bridge and 3 kohm. scripts/envelope.py demodulates rf_out against the LO, subtracts the LO leakage measured before the first pulse, fits each pulse's gain and delay to an ideal 22 ns raised cosine centred on the top step, and reports the rms error in % of the fitted peak, the worse of the two pulses. It also reports the carrier lead of Y over X and the mean vdd power over both pulses. ngspice lowers trtol to 1 in any deck with XSPICE devices, so the testbench sets xtrtol to 14.
+The whole-circuit testbench (pulse) runs the modulator with every block as transistors and the sequencer in Icarus through ngspice's d_cosim. The wrapper takes one input vector, and its 108 output bits leave as four ports listed from bit 107 down, because ivlng passes at most 32 bits a port (rtl/README.md gives the bit tables). A host sequence writes both amplitudes and a 56-cycle settle count, wakes the macro, stores the raised cosine (weights 9 26 41 53 60 63 60 53 41 26 9) as an X waveform on I and a Y waveform on Q, starts the LO at 62 ns with lo_enable landing 11 ns before the leakage window, and triggers X and Y back to back. scripts/host_stimulus.py holds that timeline and writes both the host file and the include that sets the LO start and the leakage window in the deck, and the deck writes its LO frequency and timeline beside its record for the measurement and the plot. The segment enables reach the macro through kit inverters on vddd. The weights, amplitudes, polarities, lo_enable and power_down, which change only between pulses, come through a bridge and 3 kohm. scripts/envelope.py demodulates rf_out against the LO, subtracts the LO leakage measured before the first pulse, fits each pulse's gain and delay to an ideal 22 ns raised cosine centred on the top step, and reports the rms error in % of the fitted peak, the worse of the two pulses. It also reports the carrier lead of Y over X, the mean vdd power over both pulses, and the LO leakage in mV and in dBc against the smaller pulse peak. ngspice lowers trtol to 1 in any deck with XSPICE devices, so the testbench sets xtrtol to 14.
 
-The static testbenches (peak_output, phase_error, wake_up, step_error, step_nominal) drive the modulator core's steering gates from the testbench through 100 ohm, because the segment drivers only matter at edges, which these testbenches do not measure. peak_output also reads the unit sources' drains, which the layout names, against a replica unit's Vdsat, and the polarity switch's drop. sleep_current uses the whole macro with every logic input in its worst sleeping state, once from vddd and once from the far end of the logic supply range. array_step holds the drawn array alone with its next stage, and quadrature runs the four LO chains with their mixers under mismatch.
+The static testbenches (peak_output, phase_error, wake_up, step_error, step_nominal) drive the modulator core's steering gates from the testbench through 100 ohm, because the segment drivers only matter at edges, which these testbenches do not measure. peak_output also reads the unit sources' drains, which the layout names, against a replica unit's Vdsat, and the polarity switch's drop. sleep_current uses the whole macro with every logic input in its worst sleeping state, once from vddd and once from the far end of the logic supply range. Both macros start awake at code 63, drop both codes to 0 at 15 ns and sleep from 35 ns. The testbench prints the current that code 63 adds over code 0, which is the two paths' full scale and which a macro with a dead bias lacks, and the sleep current from 1 to 2 ms after power_down rises, because at ss_1v08_m40c the array's drains settle on leakage alone. array_step holds the drawn array alone with its next stage, and quadrature runs the four LO chains with their mixers under mismatch.
+
+The model bench (model) is a command bench that runs scripts/model_bench.py at each corner. It simulates the decks of benches/model through the sign-off's corner header and netlist, with the drawn array as its extraction: the path currents at codes 8, 16, 32 and 63 and of one unit, and each path's baseband pole with the mixer parked, from a DC sweep and an AC run; the wake-up at codes 63, 16 and 8, fitted as a dead time and one exponential; the four LO chains, both mixers, polarity switches and filters and the transformer with a DC current in place of each DAC at 4, 5.6 and 8 GHz, which give the mixers' gain and phase, the LO leakage and the baseband pole with the LO switching; and the transformer alone from 4 to 8 GHz. It writes model_parameters.txt into its run folder, compiles model/cruxpulse_model.sv with those parameters in Icarus, and plays the raised cosine through the sequencer as an X and as a Y pulse, each in its own record. scripts/spectrum.py takes each record's energy spectral density, after the leakage measured before the pulse is subtracted, and the bench prints the smaller rejection 250 MHz below the LO (rejection_db). The model's static full-scale peak at 5.6 GHz is compared with a run of the peak_output testbench on transistors that the bench makes itself (peak_agreement_db). The model takes the parked pole while lo_enable is low and the switching pole while it is high.
 
 Every testbench with the LO running holds its timestep to a fixed fraction of the LO period, with trapezoidal integration, reltol 2e-3 and trtol 14 in the deck. pulse, peak_output and step_nominal take a 14th of the period, and phase_error a 17th, because its sub-degree figure is the most sensitive to the step. Unbounded steps rejected about a quarter of the timepoints. Against a run at reltol 1e-4 with 2 ps steps, phase_error reads 0.69 against 0.72 degrees at tt_1v20_25c and 8 GHz, and 1.52 against 1.26 degrees at ff_1v32_85c and 4 GHz. step_error and array_step sweep the number of enabled segments in one DC sweep for each mismatch sample. The design notes give the comparison runs.
 
-One whole run of `.ci/run` in a clean clone of commit 27d8d06 took 25.3 minutes on 8 cores and 115.1 CPU-minutes (user time), inside the 150 CPU-minutes that the whole of `make test` must fit in. The pulse testbench took about 12.3 minutes a corner, inside its 20. The table gives the elapsed minutes of each testbench's ngspice runs in that run, summed over its runs. Up to eight runs shared the 8 cores, so these minutes are close to the CPU time. The run before the cuts of that commit, of commit ef339fc, took 157.3 CPU-minutes.
+One whole run of `.ci/run` in a clean clone of commit 2d51703, with an empty HOME, took 26.9 minutes on 8 cores and 127.7 CPU-minutes (user time), inside the 150 CPU-minutes that the whole of `make test` must fit in. The pulse testbench took about 11.7 minutes a corner, inside its 20. The table gives the elapsed minutes of each testbench's runs in that run (from each run folder's first to its last file), summed over its runs. Up to eight runs shared the 8 cores, so these minutes are close to the CPU time. The model bench's minutes hold its block runs, its transistor peak run and the model in Icarus.
 
 | Testbench | Runs | Minutes |
 |---|---|---|
-| pulse | 3 | 36.8 |
-| phase_error | 9 | 33.2 |
-| peak_output | 9 | 15.1 |
-| step_nominal | 3 | 9.1 |
-| quadrature | 30 | 5.1 |
-| lo_startup | 9 | 3.8 |
-| step_error | 30 | 3.5 |
+| pulse | 3 | 35.2 |
+| phase_error | 9 | 29.1 |
+| peak_output | 9 | 14.0 |
+| model | 3 | 8.7 |
+| step_nominal | 3 | 8.1 |
+| model under fault_circuit_model | 3 | 7.0 |
+| quadrature | 30 | 4.7 |
+| step_error | 30 | 3.2 |
+| lo_startup | 9 | 3.2 |
 | array_step (envelope_dac configuration) | 30 | 2.7 |
-| wake_up | 3 | 1.8 |
-| sleep_current | 3 | 1.3 |
-| bias_startup | 3 | 1.2 |
+| wake_up | 3 | 2.5 |
+| sleep_current | 3 | 1.9 |
+| bias_startup | 3 | 1.1 |
 | bias_startup under fault_circuit | 3 | 1.0 |
 | lo_stability | 3 | 0.1 |
 
-wake_up ran with steps of up to 1 ns in that run. It now holds 0.5 ns steps, and its three corners took about 2.4 CPU-minutes in single runs on commit 62ae5b3.
-
-`make layout` takes about 2.4 CPU-minutes, once for the build and once more in the layout fault's copy. The sequencer's tests, the Python tests, DRC, LVS and extraction take a few minutes more.
+`make layout` takes about 2.4 CPU-minutes, once for the build and once more in the layout fault's copy. The sequencer's tests, the Python tests (43 s), DRC, LVS and extraction take a few minutes more. `make sweeps` takes about 7 CPU-minutes for the model's block runs at the three corners and half a minute a corner for the sweeps.
 
