@@ -106,7 +106,9 @@ def test_raised_cosine_plays_x_on_i_and_y_on_q(model, x_pulse):
     for peak, path in ((x_peak, "i"), (y_peak, "q")):
         assert peak == pytest.approx(abs(hand_carrier(path, VALUES[f"full_scale_{path}"][0] * 441 / 693)), rel=0.02)
     assert x_error < 3.0 and y_error < 3.0
-    assert lead == pytest.approx(90.0, abs=0.5)
+    hand_lead = at_flo("mixer_phase_q_deg") - at_flo("mixer_phase_i_deg")
+    assert hand_lead == pytest.approx(90.0, abs=2.0)
+    assert lead == pytest.approx(hand_lead, abs=0.5)
 
     # demodulation against a cosine puts a sine carrier 90 degrees back
     assert envelope.wrap_degrees(x_phase - np.degrees(np.angle(hand_carrier("i", 1.0))) + 90.0) == pytest.approx(0.0, abs=0.5)

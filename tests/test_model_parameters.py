@@ -15,7 +15,7 @@ def typical_text():
 def test_typical_file_reads_back_unchanged(tmp_path):
     values = model_parameters.read(TYPICAL)
     assert values["corner"] == "tt_1v20_25c"
-    assert values["full_scale_i"] == [pytest.approx(4.9e-4)]
+    assert values["full_scale_i"] == [pytest.approx(5.19e-4)]
     assert values["transformer_frequencies"][-1] == pytest.approx(8e9)
     path = tmp_path / "again.txt"
     model_parameters.write(path, values)

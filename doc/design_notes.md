@@ -155,6 +155,8 @@ phase_error now runs trapezoidal at a 17th of the period, which stays as close t
 
 **Fewer parallel runs did not save CPU time.** A whole CI run with eight testbenches at once (commit 4897272) took 159.0 CPU-minutes, and one with at most four (commit ef339fc) 157.3, with the pulse testbench at 17.6 and 18.0 minutes a corner. The sign-off runs at its default again.
 
+**Several operating points start from a singular matrix.** In the CI run of commit 2d51703, ngspice warned of a singular matrix at the first operating-point attempt of pulse (a segment driver's PMOS noise node, and sel_out_i6), of peak_output and phase_error at ss_1v08_m40c (the transformer's primary node, which the parked mixer and the inductors' DC path leave stiff) and of lo_stability at tt_1v20_25c. Each then converged by dynamic gmin stepping, and the figures of those runs equal the earlier CI run's. The warnings were not traced further.
+
 ## Model and its block runs
 
 **The baseband pole falls when the LO switches.** The plan holds the pole within 0.3 to 0.7 GHz because the series resistor outweighs what lies beyond it. That holds with the mixer parked, where every switch is on: an AC run of each path at full scale gives 0.391, 0.324 and 0.448 GHz at tt_1v20_25c, ss_1v08_m40c and ff_1v32_85c. With the LO running, each switch conducts for half a period and the mixer's input resistance rises, so the DAC output settles more slowly after a current step. The settle of the I path's DAC output in the model's mixer run gives 0.341, 0.239 and 0.421 GHz at 5.6 GHz, and at ss_1v08_m40c it falls from 0.261 GHz at 4 GHz to 0.168 GHz at 8 GHz. The pulse rows hold at every corner, and the slow corner has the lowest shape error (1.83 %), because the staircase is smoothed more. The model therefore takes the parked pole while lo_enable is low and the switching pole, interpolated in LO frequency, while it is high. The row baseband_pole holds the parked pole, the figure that the plan's sizing rule sets. The figures are from `signoff sim signoff/cruxpulse.toml model` at each corner on commit dc2c4b1.
