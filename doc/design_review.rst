@@ -186,7 +186,7 @@ The LO chain's split-gate bias (plan change 4) was fixed while it was being trie
 Review of the corner stage
 --------------------------
 
-The corner stage was read as netlists, testbenches and sign-off configurations, its whole-circuit pulse records were demodulated and plotted at ss_1v08_m40c and ff_1v32_85c, and its sequencer was played against its user guide with random and directed host sequences. G1 to G4 are repaired with the model. G5 waits for the sequencer's stock-flow work.
+The corner stage was read as netlists, testbenches and sign-off configurations, its whole-circuit pulse records were demodulated and plotted at ss_1v08_m40c and ff_1v32_85c, and its sequencer was played against its user guide with random and directed host sequences. G1 to G4 are repaired with the model, and G5 with the sequencer's stock-flow work.
 
 .. list-table::
    :header-rows: 1
@@ -220,6 +220,45 @@ The corner stage was read as netlists, testbenches and sign-off configurations, 
    * - G5
      - low
      - A pulse plays, sleep is raised for two cycles and released while busy is still high, the settle count is 1, and an amplitude write is sampled four and five edges after the release. The write is refused, but the restart registers reload the settle counter anyway, so ready returns five cycles later than 8N cycles after the release.
-     - Not repaired yet. The RTL and the sequencer's user guide are to be made to agree in the sequencer's stock-flow work.
-     - The logic bench, which is not built yet and stays on the pending list.
+     - Repaired. The restart registers take an amplitude write only when no pulse plays, as the settle state does, and the sequencer's user guide says that a refused amplitude write leaves the count running.
+     - The logic bench's case g5_refused_amplitude_write (the write four, five, and four and five edges after the release, ready exactly 8N cycles after it) and its random host sequences against the cycle reference.
 
+Sequencer for the stock flow
+----------------------------
+
+To close timing at 1 GHz in the stock flow, the sequencer's plan changed: every host input is registered once before the logic acts on it, so every host-visible latency grows by one edge, a write or sleep sampled with a trigger takes priority over it, a refused trigger is flagged two edges after its sampling edge, the accept decision is repeated in lanes with their own register copies, and the store is read in two AND-OR steps. One reviewer who had no part in the change read the requirement and the changed plan alone, and worked host sequences and the slow-corner budget through it by hand.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 7 38 30 20
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix or reason for none
+     - Covered by
+   * - H1
+     - high
+     - The plan's rule of one multiplexer or two light gates per cycle does not close at the slow corner. With 0.05 ns uncertainty, 0.08 ns of skew and derate, a 0.19 to 0.26 ns setup and a 1.05 derate, 0.58 to 0.65 ns remain for clock-to-output and logic, so a write enable copy at three loads into a 0.33 ns multiplexer, or a lane decision of two AND-OR gates, misses by 0.06 to 0.18 ns before wire delay.
+     - Every stage is one AND-OR gate or one multiplexer after a register with at most about five loads: the select registers keep both values of each bit and drive three AND-OR inputs each, the hold copies two select registers each, the sampled write data has a copy per waveform, and the word field is predecoded in halves on the way in. The stock flow's results decide, and the design notes record each attempt.
+     - Row flow_setup, the worst setup slack of the routed sequencer over the slow and fast corners.
+   * - H2
+     - medium
+     - An input may change 0.6 ns after the rising edge at the clock pin, while the registers see that edge about 0.85 ns after it at the slow corner, so the input registers miss hold by about 0.3 ns without padding. The fast corner passes, so a repair at the fast corner alone inserts nothing.
+     - The flow repairs hold at both corners. Its combined repair skipped hold while any setup path was short, so the script's step after the clock tree repairs hold on its own, which pads the input registers with a few buffers.
+     - Row flow_hold, the worst hold slack of the routed sequencer over both corners.
+   * - H3
+     - medium
+     - An output budget of 0.7 ns from the mean clock arrival cannot be written against the clock port, because the mean arrival is about 0.8 ns at the slow corner and 0.4 ns at the fast one, so no single latency serves both.
+     - The constraints take the outputs against the clock pin of the register nearest the mean arrival at each corner (set_output_delay with a reference pin), which is the budget the plan states.
+     - Rows flow_setup and flow_hold, whose worst paths include the output ports.
+   * - H4
+     - medium
+     - A clear and a trigger are sampled on the same edge. The trigger is refused and flagged two edges later, and the clear, which lands one edge after that, would remove the flag of a request sampled on the clear's own edge.
+     - No fault in the design: the plan left out that the flag logic keeps every trigger refused on the clear's sampling edge or the edge after it, with one register per edge. The sequencer's user guide states the rule.
+     - The logic bench's case clear_then_refused_trigger (a trigger on the clear's edge and one, two and three edges after it) and its random host sequences against the cycle reference.
+   * - H5
+     - medium
+     - Sleep and a trigger are sampled on the same edge. The trigger was accepted, because ready falls only on the next edge, and the pulse played into a macro that was powering down. The plan also gave no rule for sleep raised while a pulse plays.
+     - A trigger sampled with sleep high is refused and flagged, as one sampled with a write is. Sleep raised while busy lets the pulse play to its end powered down, so the guide tells the host to raise sleep only while busy is low.
+     - The logic bench's case of a trigger sampled with sleep, and its random host sequences against the cycle reference.

@@ -185,7 +185,7 @@ module model_tb;
             trigger_cycle = 11 + 8 * settle_count;
             if (trigger_cycle < 40) trigger_cycle = 40;
             record_start = trigger_cycle - 12;
-            record_stop = trigger_cycle + 36;
+            record_stop = trigger_cycle + 37;
         end else begin
             release_time = 2.0;
             window_i[0] = release_time + 1e9 * (model.wake_figure(WAKE_DELAY, amplitude)
@@ -265,6 +265,9 @@ module model_tb;
             select = 2'b00;
             wait_until(trigger_cycle + 1);
             trigger = 1'b0;
+
+            // busy rises one edge after the trigger's sampling edge
+            wait_until(trigger_cycle + 2);
             trigger_accepted = busy;
         end
     end

@@ -8,8 +8,9 @@ RTL_TESTS := sequencer_tb reset_tb
 IVERILOG ?= /usr/local/bin/iverilog
 VVP ?= /usr/local/bin/vvp
 NGSPICE ?= ngspice
+PYTHON ?= python3
 
-.PHONY: rtl rtl-test
+.PHONY: rtl rtl-test logic
 
 rtl: $(RTL_BUILD)/cruxpulse_cosim.vvp
 
@@ -40,3 +41,7 @@ rtl-test: $(RTL_TESTS:%=$(RTL_BUILD)/%.vvp) $(RTL_BUILD)/cruxpulse_cosim.vvp
 	grep -Eq '^[0-9]+ passed, 0 failed$$' $(RTL_BUILD)/cosim_smoke.log || status=1; \
 	if [ $$status -ne 0 ]; then echo "rtl-test: FAILED"; else echo "rtl-test: all passed"; fi; \
 	exit $$status
+
+# Run the logic bench with the model, and the reset test, as the sign-off does
+logic:
+	cd $(RTL_ROOT) && $(PYTHON) -m scripts.logic_bench

@@ -44,38 +44,67 @@ module sequencer (
     localparam int SETTLE = AMPLITUDE_I + 3;
 
     // Copies that keep fan-out light
-    // Every copied register is its own kept block, because synthesis would
-    // otherwise merge the copies back into one heavily loaded net.
-    localparam int REFUSE_GROUP = 8;
-    localparam int REFUSE_COPIES = (ENABLES + REFUSE_GROUP - 1) / REFUSE_GROUP;
+    // At 1 GHz on the slow corner a register can drive about three gate
+    // inputs ahead of a second gate or a multiplexer. Every copy is its own
+    // kept register, because synthesis would otherwise merge the copies back
+    // into one heavily loaded net.
+    localparam int LANES = 7;
+    localparam int SOURCE_GROUP = 4;
     localparam int WORD_GROUP = 4;
     localparam int WAVEFORM_COPIES = WORDS / WORD_GROUP;
-    localparam int SELECT_GROUP = 4;
+    localparam int SELECT_GROUP = 3;
     localparam int LOW_COPIES = (2 * WORD_BITS + SELECT_GROUP - 1) / SELECT_GROUP;
     localparam int HIGH_COPIES = (WORD_BITS + SELECT_GROUP - 1) / SELECT_GROUP;
-    localparam int HOLD_GROUP = 4;
-    localparam int HOLD_COPIES = (LOW_COPIES + HIGH_COPIES + HOLD_GROUP - 1) / HOLD_GROUP;
-    localparam int HOLD_BANK = 5;
+    localparam int HELD = 2 * LOW_COPIES + 2 * HIGH_COPIES;
+    localparam int HOLD_GROUP = 2;
+    localparam int HOLD_COPIES = (HELD + HOLD_GROUP - 1) / HOLD_GROUP;
+    localparam int HOLD_BANK = 4;
     localparam int HOLD_BANKS = (HOLD_COPIES + HOLD_BANK - 1) / HOLD_BANK;
-    localparam int RESTART_COPIES = 5;
+    localparam int READY_SOURCES = LANES + HOLD_BANKS;
+    localparam int SOURCE_COPIES = (READY_SOURCES + SOURCE_GROUP - 1) / SOURCE_GROUP;
+    localparam int RESTART_COPIES = 7;
+    localparam int SETTLE_RESTART = 5;
     localparam int FINISH_COPIES = 3;
+    localparam int END_COPIES = 4;
+    localparam int CLEAR_GROUP = 8;
+    localparam int CLEAR_ENABLE_COPIES = 2 * WAVEFORMS * WORDS / CLEAR_GROUP;
+    localparam int CLEAR_COPIES = CLEAR_ENABLE_COPIES + 2 * WAVEFORMS;
+    localparam int TRIGGER_USERS = LANES + HOLD_COPIES + 1;
+    localparam int TRIGGER_COPIES = (TRIGGER_USERS + 3) / 4;
+    localparam int VALID_USERS = SOURCE_COPIES + 2;
+    localparam int VALID_COPIES = (VALID_USERS + 3) / 4;
+    localparam int QUIET_COPIES = (READY_SOURCES + 3) / 4;
+    localparam int SLEEP_USERS = SOURCE_COPIES + 2;
+    localparam int SLEEP_COPIES = (SLEEP_USERS + 3) / 4;
+    localparam int LOW_INPUTS = (2 * LOW_COPIES + 1) / 2;
+    localparam int HIGH_INPUTS = (2 * HIGH_COPIES + 1) / 2;
+    localparam int AMPLITUDE_COPIES = 2;
+
+    // Status lanes
+    // Lane 0 drives busy, ready, started and the refused trigger, lanes 1
+    // to 3 the waveform write requests, lane 4 the shared write requests and
+    // two restart copies, lanes 5 and 6 the other restart copies.
+    localparam int RESTART_LANE_FIRST = 4;
 
     // Reset release groups of at most 11 registers
+    localparam int LEAF = 11;
+    localparam int INPUT_REGISTERS = TRIGGER_COPIES + 1 + VALID_COPIES + QUIET_COPIES + SLEEP_COPIES
+                                     + LOW_INPUTS + HIGH_INPUTS + 8 + WAVEFORMS + AMPLITUDE_COPIES;
+    localparam int LEAF_INPUT = 0;
+    localparam int LEAF_LANE = LEAF_INPUT + (INPUT_REGISTERS + LEAF - 1) / LEAF;
+    localparam int LEAF_STATUS = LEAF_LANE + (3 * LANES + LEAF - 1) / LEAF;
+    localparam int STATUS_REGISTERS = 11 + 2 * SOURCE_COPIES;
+    localparam int LEAF_RESTART = LEAF_STATUS + (STATUS_REGISTERS + LEAF - 1) / LEAF;
+    localparam int LEAF_HOLD = LEAF_RESTART + 1;
+    localparam int HOLD_REGISTERS = HOLD_COPIES + 2 * HOLD_BANKS;
+    localparam int LEAF_REQUEST = LEAF_HOLD + (HOLD_REGISTERS + LEAF - 1) / LEAF;
+    localparam int REQUEST_REGISTERS = 16 + WAVEFORMS * WAVEFORM_COPIES;
+    localparam int LEAF_SHARED = LEAF_REQUEST + (REQUEST_REGISTERS + LEAF - 1) / LEAF;
+    localparam int LEAF_WORD = LEAF_SHARED + 3;
     localparam int WORD_LEAF = 10;
-    localparam int HOLD_LEAF = 7;
-    localparam int LEAF_STATUS = 0;
-    localparam int LEAF_REFUSE = LEAF_STATUS + 3;
-    localparam int LEAF_REQUEST = LEAF_REFUSE + 1;
-    localparam int LEAF_WAVEFORM = LEAF_REQUEST + 2;
-    localparam int LEAF_SHARED = LEAF_WAVEFORM + 2;
-    localparam int LEAF_HOLD = LEAF_SHARED + 3;
-    localparam int LEAF_WORD = LEAF_HOLD + 2;
     localparam int LEAF_SEQUENCE = LEAF_WORD + (WORD_BITS + WORD_LEAF - 1) / WORD_LEAF;
-    localparam int LEAF_COUNT = LEAF_SEQUENCE + 4;
-    localparam int RESET_LEAVES = LEAF_COUNT + 5;
-    localparam int CLEAR_GROUP = 8;
-    localparam int CLEAR_ENABLE_COPIES = WAVEFORMS * WORDS / CLEAR_GROUP;
-    localparam int CLEAR_COPIES = CLEAR_ENABLE_COPIES + 2 * WAVEFORMS;
+    localparam int LEAF_COUNT = LEAF_SEQUENCE + 5;
+    localparam int RESET_LEAVES = LEAF_COUNT + 6;
 
     // Synchronise reset release
     // The second stage of the two-flop synchroniser is repeated as one release
@@ -110,8 +139,8 @@ module sequencer (
     // The store, the write data and the read pipeline have no reset. clearing
     // is set by reset_n and falls two edges after its release, so that every
     // waveform word is written with zero on the second and third edges. A
-    // write sampled on the third edge, the first that the logic acts on,
-    // lands after them.
+    // write sampled on the third edge, the first that the input registers
+    // take, lands after them.
     logic                    clear_source;
     logic [CLEAR_COPIES-1:0] clearing;
 
@@ -125,315 +154,483 @@ module sequencer (
             else          clearing[copy] <= clear_source;
     end
 
-    // Decide on this cycle's trigger
-    // busy_core and ready_core repeat the status outputs for the logic.
-    logic                      busy_core;
-    logic                      ready_core;
-    logic                      settled;
-    logic                      settling;
-    logic                      expire;
-    logic                      started;
-    logic [SEGMENTS-1:0]       fill;
-    logic [SEGMENTS-1:0]       drain;
-    logic                      accept;
-    logic                      amplitude_address;
-    logic                      busy_next;
-    logic                      ready_next;
-    logic                      ready_bank_next;
-    logic                      settle_restart;
+    // Register the host inputs
+    // Every input is registered once on its sampling edge, and the logic acts
+    // on it one edge later. Each input register has copies for a few users
+    // each, and the requests are decoded on the way in. A trigger sampled with
+    // a write or with sleep is dropped there, and quiet holds that neither
+    // sleep nor a write is sampled. The registers reset to an idle host, asleep and
+    // writing nothing, so the logic first acts on the inputs sampled on the
+    // third edge after reset_n rises.
+    localparam int INPUT_TRIGGER = 0;
+    localparam int INPUT_REFUSED = INPUT_TRIGGER + TRIGGER_COPIES;
+    localparam int INPUT_VALID = INPUT_REFUSED + 1;
+    localparam int INPUT_QUIET = INPUT_VALID + VALID_COPIES;
+    localparam int INPUT_SLEEP = INPUT_QUIET + QUIET_COPIES;
+    localparam int INPUT_LOW = INPUT_SLEEP + SLEEP_COPIES;
+    localparam int INPUT_HIGH = INPUT_LOW + LOW_INPUTS;
+    localparam int INPUT_WORD = INPUT_HIGH + HIGH_INPUTS;
+    localparam int INPUT_WAVEFORM = INPUT_WORD + 8;
+    localparam int INPUT_AMPLITUDE = INPUT_WAVEFORM + WAVEFORMS;
 
-    assign accept = trigger & ready_core & ~busy_core;
-    assign amplitude_address = load_address[3:1] == 3'b110;
-    assign busy_next = accept | (busy_core & ~drain[0]);
+    logic [TRIGGER_COPIES-1:0]   trigger_in;
+    logic                        trigger_dropped_in;
+    logic [VALID_COPIES-1:0]     valid_in;
+    logic [QUIET_COPIES-1:0]     quiet_in;
+    logic [SLEEP_COPIES-1:0]     sleep_in;
+    logic [LOW_INPUTS-1:0]       low_in;
+    logic [HIGH_INPUTS-1:0]      high_in;
+    logic [3:0]                  word_low_in;
+    logic [3:0]                  word_high_in;
+    logic [WAVEFORMS-1:0]        waveform_in;
+    logic [AMPLITUDE_COPIES-1:0] amplitude_in;
 
-    // Restart the settle count one cycle after its cause
-    // Sleep and an accepted amplitude write raise settle_restart, which clears
-    // settled and starts settling. An amplitude write refused for a trigger on
-    // the same edge is cancelled by started. The restart copies reload the
-    // counter and skip both refusals, because a needless reload is harmless
-    // while the count is unused.
-    logic [RESTART_COPIES-1:0] restart;
+    for (genvar copy = 0; copy < TRIGGER_COPIES; copy++) begin : trigger_copy
+        localparam int LEAF_N = LEAF_INPUT + (INPUT_TRIGGER + copy) / LEAF;
 
-    for (genvar copy = 0; copy < RESTART_COPIES; copy++) begin : restart_copy
-        (* keep *) always_ff @(posedge clock or negedge leaf_n[LEAF_STATUS])
-            if (!leaf_n[LEAF_STATUS]) restart[copy] <= 1'b0;
-            else restart[copy] <= power_down | (load_valid & amplitude_address);
+        (* keep *) always_ff @(posedge clock or negedge leaf_n[LEAF_N])
+            if (!leaf_n[LEAF_N]) trigger_in[copy] <= 1'b0;
+            else                 trigger_in[copy] <= trigger & ~load_valid & ~sleep;
     end
 
-    logic wake_cause;
-    logic amplitude_cause;
+    always_ff @(posedge clock or negedge leaf_n[LEAF_INPUT + INPUT_REFUSED / LEAF])
+        if (!leaf_n[LEAF_INPUT + INPUT_REFUSED / LEAF]) trigger_dropped_in <= 1'b0;
+        else trigger_dropped_in <= trigger & (load_valid | sleep);
 
-    always_ff @(posedge clock or negedge leaf_n[LEAF_STATUS])
-        if (!leaf_n[LEAF_STATUS]) begin
-            wake_cause <= 1'b0;
-            amplitude_cause <= 1'b0;
-        end else begin
-            wake_cause <= power_down;
-            amplitude_cause <= load_valid & ~busy_core & amplitude_address;
-        end
+    for (genvar copy = 0; copy < QUIET_COPIES; copy++) begin : quiet_copy
+        localparam int LEAF_N = LEAF_INPUT + (INPUT_QUIET + copy) / LEAF;
 
-    assign settle_restart = (wake_cause | amplitude_cause) & ~started;
+        (* keep *) always_ff @(posedge clock or negedge leaf_n[LEAF_N])
+            if (!leaf_n[LEAF_N]) quiet_in[copy] <= 1'b0;
+            else                 quiet_in[copy] <= ~sleep & ~load_valid;
+    end
 
-    // Hold ready low while a written word lands
-    // A word lands two edges after it is sampled, so ready drops on the
-    // sampling edge of every write and returns on the landing edge. The drop
-    // follows writes of any word, refused or not, to keep the gate shallow.
-    // settled rises one cycle ahead of ready. settled and landing are kept
-    // twice, so that ready_next and ready_bank_next each drive only a few
-    // registers.
-    logic [1:0] settled_copy;
-    logic [1:0] landing;
+    for (genvar copy = 0; copy < VALID_COPIES; copy++) begin : valid_copy
+        localparam int LEAF_N = LEAF_INPUT + (INPUT_VALID + copy) / LEAF;
 
-    assign settled = settled_copy[0];
-    assign ready_next = ~sleep & settled_copy[0] & ~landing[0] & ~load_valid;
-    assign ready_bank_next = ~sleep & settled_copy[1] & ~landing[1] & ~load_valid;
+        (* keep *) always_ff @(posedge clock or negedge leaf_n[LEAF_N])
+            if (!leaf_n[LEAF_N]) valid_in[copy] <= 1'b0;
+            else                 valid_in[copy] <= load_valid;
+    end
 
-    for (genvar copy = 0; copy < 2; copy++) begin : ready_source
-        (* keep *) always_ff @(posedge clock or negedge leaf_n[LEAF_STATUS+1])
-            if (!leaf_n[LEAF_STATUS+1]) begin
-                landing[copy] <= 1'b0;
-                settled_copy[copy] <= 1'b0;
+    for (genvar copy = 0; copy < SLEEP_COPIES; copy++) begin : sleep_copy
+        localparam int LEAF_N = LEAF_INPUT + (INPUT_SLEEP + copy) / LEAF;
+
+        (* keep *) always_ff @(posedge clock or negedge leaf_n[LEAF_N])
+            if (!leaf_n[LEAF_N]) sleep_in[copy] <= 1'b1;
+            else                 sleep_in[copy] <= sleep;
+    end
+
+    for (genvar copy = 0; copy < LOW_INPUTS; copy++) begin : low_copy
+        localparam int LEAF_N = LEAF_INPUT + (INPUT_LOW + copy) / LEAF;
+
+        (* keep *) always_ff @(posedge clock or negedge leaf_n[LEAF_N])
+            if (!leaf_n[LEAF_N]) low_in[copy] <= 1'b0;
+            else                 low_in[copy] <= select[0];
+    end
+
+    for (genvar copy = 0; copy < HIGH_INPUTS; copy++) begin : high_copy
+        localparam int LEAF_N = LEAF_INPUT + (INPUT_HIGH + copy) / LEAF;
+
+        (* keep *) always_ff @(posedge clock or negedge leaf_n[LEAF_N])
+            if (!leaf_n[LEAF_N]) high_in[copy] <= 1'b0;
+            else                 high_in[copy] <= select[1];
+    end
+
+    // Predecode the word field in two halves
+    for (genvar n = 0; n < 4; n++) begin : word_decode
+        localparam int LEAF_N = LEAF_INPUT + (INPUT_WORD + 2 * n) / LEAF;
+
+        always_ff @(posedge clock or negedge leaf_n[LEAF_N])
+            if (!leaf_n[LEAF_N]) begin
+                word_low_in[n] <= 1'b0;
+                word_high_in[n] <= 1'b0;
             end else begin
-                landing[copy] <= load_valid;
-                settled_copy[copy] <= ~sleep & ~settle_restart
-                                      & (settled | (settling & expire));
+                word_low_in[n] <= load_address[1:0] == n;
+                word_high_in[n] <= load_address[3:2] == n;
             end
     end
 
-    always_ff @(posedge clock or negedge leaf_n[LEAF_STATUS])
-        if (!leaf_n[LEAF_STATUS]) begin
-            settling <= 1'b0;
+    for (genvar w = 0; w < WAVEFORMS; w++) begin : waveform_decode
+        localparam int LEAF_N = LEAF_INPUT + (INPUT_WAVEFORM + w) / LEAF;
+
+        always_ff @(posedge clock or negedge leaf_n[LEAF_N])
+            if (!leaf_n[LEAF_N]) waveform_in[w] <= 1'b0;
+            else                 waveform_in[w] <= load_valid & (load_address[5:4] == w);
+    end
+
+    for (genvar copy = 0; copy < AMPLITUDE_COPIES; copy++) begin : amplitude_decode
+        localparam int LEAF_N = LEAF_INPUT + (INPUT_AMPLITUDE + copy) / LEAF;
+
+        (* keep *) always_ff @(posedge clock or negedge leaf_n[LEAF_N])
+            if (!leaf_n[LEAF_N]) amplitude_in[copy] <= 1'b0;
+            else                 amplitude_in[copy] <= load_valid & (load_address[3:1] == 3'b110);
+    end
+
+    // Users of the input copies
+    // The trigger's users are the lanes, the hold copies and started. The
+    // users of load_valid are the landing copies, the shared requests and
+    // the refused trigger, and those of sleep the settled copies, settling
+    // and power_down. The quiet copies serve the ready copies of the lanes
+    // and the banks.
+    localparam int USER_HOLD = LANES;
+    localparam int USER_STARTED = LANES + HOLD_COPIES;
+    localparam int USER_SHARED = SOURCE_COPIES;
+    localparam int SLEEP_OWN = SOURCE_COPIES;
+
+    // Track settling and the landing writes
+    // settled and landing feed the ready copies of the lanes and of the hold
+    // banks, a few each. settled rises one cycle ahead of ready.
+    logic [SOURCE_COPIES-1:0]  settled;
+    logic [SOURCE_COPIES-1:0]  landing;
+    logic [RESTART_COPIES-1:0] restart;
+    logic                      settling;
+    logic                      expire;
+
+    for (genvar copy = 0; copy < SOURCE_COPIES; copy++) begin : source_copy
+        localparam int REGISTER = 2 * copy;
+
+        (* keep *) always_ff @(posedge clock or negedge leaf_n[LEAF_STATUS + REGISTER / LEAF])
+            if (!leaf_n[LEAF_STATUS + REGISTER / LEAF]) landing[copy] <= 1'b0;
+            else landing[copy] <= valid_in[copy / 4];
+
+        (* keep *) always_ff @(posedge clock or negedge leaf_n[LEAF_STATUS + (REGISTER + 1) / LEAF])
+            if (!leaf_n[LEAF_STATUS + (REGISTER + 1) / LEAF]) settled[copy] <= 1'b0;
+            else settled[copy] <= ~sleep_in[copy / 4] & ~restart[SETTLE_RESTART]
+                                  & (settled[copy] | (settling & expire));
+    end
+
+    // Decide on this cycle's trigger in every lane
+    // A trigger is accepted while ready is high and busy is low, unless a
+    // write or sleep is sampled on the same edge, which takes priority. Each lane keeps
+    // its own copies of busy, ready and the last drain step, so that every
+    // decision is two light gates from its registers.
+    logic [SEGMENTS-1:0]    drain;
+    logic [FINISH_COPIES-1:0] finish;
+    logic [END_COPIES-1:0]  finish_end;
+    logic [END_COPIES-1:0]  closing;
+    logic [LANES-1:0]       busy_lane;
+    logic [LANES-1:0]       ready_lane;
+    logic [LANES-1:0]       ending_lane;
+
+    for (genvar lane = 0; lane < LANES; lane++) begin : status_lane
+        localparam int SOURCE = lane / SOURCE_GROUP;
+        localparam int LEAF_BUSY = LEAF_LANE + lane / LEAF;
+        localparam int LEAF_READY = LEAF_LANE + (LANES + lane) / LEAF;
+        localparam int LEAF_ENDING = LEAF_LANE + (2 * LANES + lane) / LEAF;
+
+        (* keep *) always_ff @(posedge clock or negedge leaf_n[LEAF_BUSY])
+            if (!leaf_n[LEAF_BUSY]) busy_lane[lane] <= 1'b0;
+            else busy_lane[lane] <= (trigger_in[lane / 4] & ready_lane[lane] & ~busy_lane[lane])
+                                    | (busy_lane[lane] & ~ending_lane[lane]);
+
+        (* keep *) always_ff @(posedge clock or negedge leaf_n[LEAF_READY])
+            if (!leaf_n[LEAF_READY]) ready_lane[lane] <= 1'b0;
+            else ready_lane[lane] <= quiet_in[lane / 4] & settled[SOURCE] & ~landing[SOURCE];
+
+        (* keep *) always_ff @(posedge clock or negedge leaf_n[LEAF_ENDING])
+            if (!leaf_n[LEAF_ENDING]) ending_lane[lane] <= 1'b0;
+            else ending_lane[lane] <= closing[lane % END_COPIES] & ~finish_end[lane % END_COPIES];
+    end
+
+    assign busy = busy_lane[0];
+    assign ready = ready_lane[0];
+
+    // Start the pulse and flag refused triggers
+    // A refused trigger sets trigger_error two edges after its sampling edge.
+    logic started;
+    logic refused_last;
+    logic refused_older;
+
+    always_ff @(posedge clock or negedge leaf_n[LEAF_STATUS + (2 * SOURCE_COPIES) / LEAF])
+        if (!leaf_n[LEAF_STATUS + (2 * SOURCE_COPIES) / LEAF]) begin
             started <= 1'b0;
+            refused_last <= 1'b0;
+            refused_older <= 1'b0;
         end else begin
-            settling <= ~sleep & (settle_restart | (settling & ~expire));
-            started <= accept;
+            started <= trigger_in[USER_STARTED / 4] & ready_lane[0] & ~busy_lane[0];
+            refused_last <= trigger_dropped_in
+                            | (trigger_in[USER_STARTED / 4] & (~ready_lane[0] | busy_lane[0]));
+            refused_older <= refused_last;
         end
-
-    // Register busy and ready with their copies
-    (* keep *) always_ff @(posedge clock or negedge leaf_n[LEAF_STATUS+1])
-        if (!leaf_n[LEAF_STATUS+1]) busy <= 1'b0;
-        else                        busy <= busy_next;
-
-    (* keep *) always_ff @(posedge clock or negedge leaf_n[LEAF_STATUS+1])
-        if (!leaf_n[LEAF_STATUS+1]) busy_core <= 1'b0;
-        else                        busy_core <= busy_next;
-
-    (* keep *) always_ff @(posedge clock or negedge leaf_n[LEAF_STATUS+1])
-        if (!leaf_n[LEAF_STATUS+1]) ready <= 1'b0;
-        else                        ready <= ready_next;
-
-    (* keep *) always_ff @(posedge clock or negedge leaf_n[LEAF_STATUS+1])
-        if (!leaf_n[LEAF_STATUS+1]) ready_core <= 1'b0;
-        else                        ready_core <= ready_next;
 
     // Follow the sleep request
-    always_ff @(posedge clock or negedge leaf_n[LEAF_STATUS+1])
-        if (!leaf_n[LEAF_STATUS+1]) power_down <= 1'b1;
-        else                        power_down <= sleep;
+    always_ff @(posedge clock or negedge leaf_n[LEAF_STATUS + (2 * SOURCE_COPIES + 3) / LEAF])
+        if (!leaf_n[LEAF_STATUS + (2 * SOURCE_COPIES + 3) / LEAF]) power_down <= 1'b1;
+        else power_down <= sleep_in[(SLEEP_OWN + 1) / 4];
 
-    // Register the write requests and their refusal
-    // The word field is decoded alone, and load_valid travels with the
-    // waveform field, which is copied per group of four words. Each refusal
-    // copy gates at most REFUSE_GROUP enables one cycle later.
-    logic                       load_request;
-    logic [15:0]                word_select;
-    logic [WAVEFORM_COPIES-1:0] waveform_select [WAVEFORMS];
-    logic [5:0]                 data_sample;
-    logic [REFUSE_COPIES-1:0]   refuse;
+    // Restart the settle count one cycle after its cause
+    // Sleep and an accepted amplitude write restart the count. A write that
+    // is refused because a pulse is playing must not, because a wake-up may
+    // be counting then. Copy SETTLE_RESTART also restarts settled and
+    // settling.
+    for (genvar copy = 0; copy < RESTART_COPIES; copy++) begin : restart_copy
+        localparam int LANE = RESTART_LANE_FIRST + (copy + 1) / 3;
 
-    for (genvar n = 0; n < 16; n++) begin : word_request
-        always_ff @(posedge clock or negedge leaf_n[LEAF_REQUEST + n / 8])
-            if (!leaf_n[LEAF_REQUEST + n / 8]) word_select[n] <= 1'b0;
-            else word_select[n] <= load_address[3:0] == n;
+        (* keep *) always_ff @(posedge clock or negedge leaf_n[LEAF_RESTART])
+            if (!leaf_n[LEAF_RESTART]) restart[copy] <= 1'b0;
+            else restart[copy] <= power_down
+                                  | (amplitude_in[copy * AMPLITUDE_COPIES / RESTART_COPIES]
+                                     & ~busy_lane[LANE]);
     end
 
-    for (genvar w = 0; w < WAVEFORMS; w++) begin : waveform_copy
+    always_ff @(posedge clock or negedge leaf_n[LEAF_RESTART])
+        if (!leaf_n[LEAF_RESTART]) settling <= 1'b0;
+        else settling <= ~sleep_in[SLEEP_OWN / 4] & (restart[SETTLE_RESTART] | (settling & ~expire));
+
+    // Register the write requests
+    // A write is refused while busy is high. The word field is decoded alone,
+    // and the waveform field, load_valid and the refusal are taken together
+    // per group of four words.
+    logic [15:0]                word_select;
+    logic [WAVEFORM_COPIES-1:0] waveform_write [WAVEFORMS];
+    logic                       shared_write;
+    logic                       load_refused;
+    logic                       keep_flags;
+
+    for (genvar n = 0; n < 16; n++) begin : word_request
+        localparam int LEAF_N = LEAF_REQUEST + n / LEAF;
+
+        always_ff @(posedge clock or negedge leaf_n[LEAF_N])
+            if (!leaf_n[LEAF_N]) word_select[n] <= 1'b0;
+            else                 word_select[n] <= word_low_in[n % 4] & word_high_in[n / 4];
+    end
+
+    for (genvar w = 0; w < WAVEFORMS; w++) begin : waveform_request
         for (genvar copy = 0; copy < WAVEFORM_COPIES; copy++) begin : group
-            (* keep *) always_ff @(posedge clock or negedge leaf_n[LEAF_WAVEFORM + w / 2])
-                if (!leaf_n[LEAF_WAVEFORM + w / 2]) waveform_select[w][copy] <= 1'b0;
-                else waveform_select[w][copy] <= load_valid & (load_address[5:4] == w);
+            localparam int REGISTER = 16 + w * WAVEFORM_COPIES + copy;
+            localparam int LANE = 1 + (w * WAVEFORM_COPIES + copy) / 4;
+
+            (* keep *) always_ff @(posedge clock or negedge leaf_n[LEAF_REQUEST + REGISTER / LEAF])
+                if (!leaf_n[LEAF_REQUEST + REGISTER / LEAF]) waveform_write[w][copy] <= 1'b0;
+                else waveform_write[w][copy] <= waveform_in[w] & ~busy_lane[LANE];
         end
     end
 
-    for (genvar copy = 0; copy < REFUSE_COPIES; copy++) begin : refuse_copy
-        (* keep *) always_ff @(posedge clock or negedge leaf_n[LEAF_REFUSE])
-            if (!leaf_n[LEAF_REFUSE]) refuse[copy] <= 1'b0;
-            else                      refuse[copy] <= busy_core | accept;
+    always_ff @(posedge clock or negedge leaf_n[LEAF_STATUS + (2 * SOURCE_COPIES + 4) / LEAF])
+        if (!leaf_n[LEAF_STATUS + (2 * SOURCE_COPIES + 4) / LEAF]) begin
+            shared_write <= 1'b0;
+            load_refused <= 1'b0;
+        end else begin
+            shared_write <= valid_in[USER_SHARED / 4] & ~busy_lane[RESTART_LANE_FIRST];
+            load_refused <= valid_in[(USER_SHARED + 1) / 4] & busy_lane[RESTART_LANE_FIRST];
+        end
+
+    // Sample the write data
+    // A settle count of 0 acts as 1, so the count is adjusted as it is
+    // sampled, where the input has time for it.
+    logic [5:0] data_in;
+    logic [5:0] settle_in;
+    logic [5:0] data_sample [4];
+    logic [5:0] settle_sample;
+
+    always_ff @(posedge clock) begin
+        data_in <= load_data;
+        settle_in <= {load_data[5:1], load_data[0] | ~|load_data[5:1]};
+        settle_sample <= settle_in;
     end
 
-    always_ff @(posedge clock or negedge leaf_n[LEAF_STATUS+2])
-        if (!leaf_n[LEAF_STATUS+2]) load_request <= 1'b0;
-        else                        load_request <= load_valid;
-
-    always_ff @(posedge clock) data_sample <= load_data;
+    // Copy the sampled data per waveform
+    for (genvar copy = 0; copy < 4; copy++) begin : sample_copy
+        (* keep *) always_ff @(posedge clock) data_sample[copy] <= data_in;
+    end
 
     // Enable the words that were not refused
     // Enable k is word k % 12 of waveform k / 12, and the last four are the
-    // shared registers. The waveform words are also enabled while clearing.
-    logic [ENABLES-1:0] write_enable;
+    // shared registers. Each enable has two copies, one per half word. The
+    // waveform words are also enabled while clearing.
+    logic [1:0] write_enable [ENABLES];
 
     for (genvar k = 0; k < WAVEFORMS * WORDS; k++) begin : waveform_enable
-        always_ff @(posedge clock)
-            write_enable[k] <= clearing[k / CLEAR_GROUP]
-                               | (word_select[k % WORDS]
-                                  & waveform_select[k / WORDS][(k % WORDS) / WORD_GROUP]
-                                  & ~refuse[k / REFUSE_GROUP]);
-    end
-
-    for (genvar k = WAVEFORMS * WORDS; k < ENABLES; k++) begin : shared_enable
-        always_ff @(posedge clock)
-            write_enable[k] <= load_request & word_select[k - WAVEFORMS * WORDS + WORDS]
-                               & ~refuse[k / REFUSE_GROUP];
-    end
-
-    // Copy the write data per half waveform
-    // The waveform copies carry zero while clearing.
-    localparam int DATA_GROUP = WORDS / 2;
-
-    logic [5:0] write_data [WAVEFORMS][2];
-    logic [5:0] shared_data;
-
-    for (genvar w = 0; w < WAVEFORMS; w++) begin : data_copy
         for (genvar half = 0; half < 2; half++) begin : half_copy
-            localparam int CLEAR = CLEAR_ENABLE_COPIES + 2 * w + half;
+            localparam int CLEAR = (2 * k + half) / CLEAR_GROUP;
 
             (* keep *) always_ff @(posedge clock)
-                write_data[w][half] <= data_sample & ~{6{clearing[CLEAR]}};
+                write_enable[k][half] <= clearing[CLEAR]
+                                         | (word_select[k % WORDS]
+                                            & waveform_write[k / WORDS][(k % WORDS) / WORD_GROUP]);
         end
     end
 
-    always_ff @(posedge clock) shared_data <= data_sample;
+    for (genvar k = WAVEFORMS * WORDS; k < ENABLES; k++) begin : shared_enable
+        for (genvar half = 0; half < 2; half++) begin : half_copy
+            (* keep *) always_ff @(posedge clock)
+                write_enable[k][half] <= shared_write & word_select[k - WAVEFORMS * WORDS + WORDS];
+        end
+    end
+
+    // Copy the write data per quarter waveform
+    // Quarter q holds segments 3q to 3q + 2, and the last quarter also the
+    // enables and polarities. The waveform copies carry zero while clearing.
+    localparam int QUARTER = 3;
+
+    logic [5:0] write_data [WAVEFORMS][4];
+    logic [5:0] shared_data;
+    logic [5:0] shared_settle;
+
+    for (genvar w = 0; w < WAVEFORMS; w++) begin : data_copy
+        for (genvar quarter = 0; quarter < 4; quarter++) begin : quarter_copy
+            localparam int CLEAR = CLEAR_ENABLE_COPIES + 2 * w + quarter / 2;
+
+            (* keep *) always_ff @(posedge clock)
+                write_data[w][quarter] <= data_sample[w] & ~{6{clearing[CLEAR]}};
+        end
+    end
+
+    always_ff @(posedge clock) begin
+        shared_data <= data_sample[0];
+        shared_settle <= settle_sample;
+    end
 
     // Store the waveform words
     logic [WORD_BITS-1:0] store [WAVEFORMS];
 
     for (genvar w = 0; w < WAVEFORMS; w++) begin : waveform
         for (genvar n = 0; n < SEGMENTS; n++) begin : segment
-            always_ff @(posedge clock)
-                if (write_enable[w*WORDS + n]) store[w][6*n +: 6] <= write_data[w][n / DATA_GROUP];
+            for (genvar b = 0; b < 6; b++) begin : bit_store
+                always_ff @(posedge clock)
+                    if (write_enable[w*WORDS + n][b / 3])
+                        store[w][6*n + b] <= write_data[w][n / QUARTER][b];
+            end
         end
 
-        always_ff @(posedge clock)
-            if (write_enable[w*WORDS + 11]) store[w][WORD_BITS-1 -: 4] <= write_data[w][1][3:0];
+        for (genvar b = 0; b < 4; b++) begin : flag_store
+            always_ff @(posedge clock)
+                if (write_enable[w*WORDS + 11][b / 2]) store[w][66 + b] <= write_data[w][3][b];
+        end
     end
 
     // Store the shared registers
     logic [5:0] settle_count;
 
+    for (genvar b = 0; b < 6; b++) begin : shared_bit
+        always_ff @(posedge clock or negedge leaf_n[LEAF_SHARED])
+            if (!leaf_n[LEAF_SHARED])                amplitude_i[b] <= 1'b0;
+            else if (write_enable[AMPLITUDE_I][b / 3]) amplitude_i[b] <= shared_data[b];
+
+        always_ff @(posedge clock or negedge leaf_n[LEAF_SHARED+1])
+            if (!leaf_n[LEAF_SHARED+1])              amplitude_q[b] <= 1'b0;
+            else if (write_enable[AMPLITUDE_Q][b / 3]) amplitude_q[b] <= shared_data[b];
+
+        always_ff @(posedge clock or negedge leaf_n[LEAF_SHARED+2])
+            if (!leaf_n[LEAF_SHARED+2])         settle_count[b] <= SETTLE_DEFAULT[b];
+            else if (write_enable[SETTLE][b / 3]) settle_count[b] <= shared_settle[b];
+    end
+
     always_ff @(posedge clock or negedge leaf_n[LEAF_SHARED])
-        if (!leaf_n[LEAF_SHARED]) begin
-            amplitude_i <= '0;
-            lo_enable <= 1'b0;
-        end else begin
-            if (write_enable[AMPLITUDE_I]) amplitude_i <= shared_data;
-            if (write_enable[CONTROL])     lo_enable <= shared_data[0];
-        end
-
-    always_ff @(posedge clock or negedge leaf_n[LEAF_SHARED+1])
-        if (!leaf_n[LEAF_SHARED+1])    amplitude_q <= '0;
-        else if (write_enable[AMPLITUDE_Q]) amplitude_q <= shared_data;
-
-    always_ff @(posedge clock or negedge leaf_n[LEAF_SHARED+2])
-        if (!leaf_n[LEAF_SHARED+2])   settle_count <= SETTLE_DEFAULT;
-        else if (write_enable[SETTLE]) settle_count <= shared_data;
+        if (!leaf_n[LEAF_SHARED])            lo_enable <= 1'b0;
+        else if (write_enable[CONTROL][0])   lo_enable <= shared_data[0];
 
     // Track the error flags
-    // A refused write is flagged from its registered request one edge later.
-    // A clear lands with the control word, two edges after its write is
-    // sampled, and must keep every refusal sampled on or after that edge.
-    // refused_recent holds a trigger refused on either of the two edges
-    // before the landing edge for this.
-    logic clear_errors;
-    logic refused;
-    logic refused_last;
-    logic refused_recent;
-
-    assign clear_errors = write_enable[CONTROL] & shared_data[5];
-    assign refused = trigger & ~accept;
-
-    always_ff @(posedge clock or negedge leaf_n[LEAF_STATUS+2])
-        if (!leaf_n[LEAF_STATUS+2]) begin
-            refused_last <= 1'b0;
-            refused_recent <= 1'b0;
-        end else begin
-            refused_last <= refused;
-            refused_recent <= refused | refused_last;
-        end
-
-    always_ff @(posedge clock or negedge leaf_n[LEAF_STATUS])
-        if (!leaf_n[LEAF_STATUS]) begin
+    // A clear lands with the control word, three edges after its write is
+    // sampled, and must keep every refusal sampled on or after that edge. A
+    // refused trigger is flagged two edges after it is sampled, so
+    // refused_older holds one sampled on the clear's own edge. keep_flags is
+    // low on the landing edge of a clear.
+    always_ff @(posedge clock or negedge leaf_n[LEAF_STATUS + (2 * SOURCE_COPIES + 6) / LEAF])
+        if (!leaf_n[LEAF_STATUS + (2 * SOURCE_COPIES + 6) / LEAF]) begin
+            keep_flags <= 1'b1;
             trigger_error <= 1'b0;
             load_error <= 1'b0;
         end else begin
-            trigger_error <= (trigger_error & ~clear_errors) | refused_recent | refused;
-            load_error <= (load_error & ~clear_errors)
-                          | (load_request & refuse[CONTROL / REFUSE_GROUP]);
+            keep_flags <= ~(shared_write & word_select[14] & data_sample[1][5]);
+            trigger_error <= (trigger_error & keep_flags) | refused_last | refused_older;
+            load_error <= (load_error & keep_flags) | load_refused;
         end
 
     // Hold the select while busy
-    // While idle the copies follow the select input, and the accepting edge
-    // is the last one that they follow. Each hold copy is busy, and each bank
-    // of hold copies takes busy from its own first copy and ready from its
-    // own copy, so that every bank has its own gates.
+    // Each hold copy is a copy of busy, with a ready and a last drain step
+    // per bank of copies. While idle the select copies follow the select
+    // input, and the accepting edge is the last one that they follow. Both
+    // values of each select bit are kept, so that the read steps are AND-OR
+    // gates.
     logic [HOLD_COPIES-1:0] hold;
     logic [HOLD_BANKS-1:0]  ready_bank;
-    logic [LOW_COPIES-1:0]  select_low;
-    logic [HIGH_COPIES-1:0] select_high;
+    logic [HOLD_BANKS-1:0]  ending_bank;
+    logic [LOW_COPIES-1:0]  low_one;
+    logic [LOW_COPIES-1:0]  low_zero;
+    logic [HIGH_COPIES-1:0] high_one;
+    logic [HIGH_COPIES-1:0] high_zero;
 
-    for (genvar bank = 0; bank < HOLD_BANKS; bank++) begin : ready_copy
-        (* keep *) always_ff @(posedge clock or negedge leaf_n[LEAF_STATUS+2])
-            if (!leaf_n[LEAF_STATUS+2]) ready_bank[bank] <= 1'b0;
-            else                        ready_bank[bank] <= ready_bank_next;
+    for (genvar bank = 0; bank < HOLD_BANKS; bank++) begin : hold_bank
+        localparam int SOURCE = (LANES + bank) / SOURCE_GROUP;
+        localparam int LEAF_READY = LEAF_HOLD + (HOLD_COPIES + bank) / LEAF;
+        localparam int LEAF_ENDING = LEAF_HOLD + (HOLD_COPIES + HOLD_BANKS + bank) / LEAF;
+
+        (* keep *) always_ff @(posedge clock or negedge leaf_n[LEAF_READY])
+            if (!leaf_n[LEAF_READY]) ready_bank[bank] <= 1'b0;
+            else ready_bank[bank] <= quiet_in[(LANES + bank) / 4] & settled[SOURCE] & ~landing[SOURCE];
+
+        (* keep *) always_ff @(posedge clock or negedge leaf_n[LEAF_ENDING])
+            if (!leaf_n[LEAF_ENDING]) ending_bank[bank] <= 1'b0;
+            else ending_bank[bank] <= closing[(LANES + bank) % END_COPIES]
+                                     & ~finish_end[(LANES + bank) % END_COPIES];
     end
 
     for (genvar copy = 0; copy < HOLD_COPIES; copy++) begin : hold_copy
-        localparam int FIRST = copy / HOLD_BANK * HOLD_BANK;
-        localparam int LEAF = LEAF_HOLD + copy / HOLD_LEAF;
+        localparam int BANK = copy / HOLD_BANK;
+        localparam int LEAF_N = LEAF_HOLD + copy / LEAF;
 
-        (* keep *) always_ff @(posedge clock or negedge leaf_n[LEAF])
-            if (!leaf_n[LEAF]) hold[copy] <= 1'b0;
-            else hold[copy] <= (trigger & ready_bank[copy / HOLD_BANK] & ~hold[FIRST])
-                               | (hold[FIRST] & ~drain[0]);
+        (* keep *) always_ff @(posedge clock or negedge leaf_n[LEAF_N])
+            if (!leaf_n[LEAF_N]) hold[copy] <= 1'b0;
+            else hold[copy] <= (trigger_in[(USER_HOLD + copy) / 4] & ready_bank[BANK] & ~hold[copy])
+                               | (hold[copy] & ~ending_bank[BANK]);
     end
 
     for (genvar copy = 0; copy < LOW_COPIES; copy++) begin : select_low_copy
         (* keep *) always_ff @(posedge clock)
-            if (!hold[copy / HOLD_GROUP]) select_low[copy] <= select[0];
+            if (!hold[copy / HOLD_GROUP]) low_one[copy] <= low_in[copy / 2];
+
+        (* keep *) always_ff @(posedge clock)
+            if (!hold[(LOW_COPIES + copy) / HOLD_GROUP]) low_zero[copy] <= ~low_in[(LOW_COPIES + copy) / 2];
     end
 
     for (genvar copy = 0; copy < HIGH_COPIES; copy++) begin : select_high_copy
         (* keep *) always_ff @(posedge clock)
-            if (!hold[(LOW_COPIES + copy) / HOLD_GROUP]) select_high[copy] <= select[1];
+            if (!hold[(2 * LOW_COPIES + copy) / HOLD_GROUP]) high_one[copy] <= high_in[copy / 2];
+
+        (* keep *) always_ff @(posedge clock)
+            if (!hold[(2 * LOW_COPIES + HIGH_COPIES + copy) / HOLD_GROUP])
+                high_zero[copy] <= ~high_in[(HIGH_COPIES + copy) / 2];
     end
 
     // Delay the high select by one edge
     // Without it the output step would take the high bit of a newer select
     // than the low bit used by the first read step, and show a mix of two
     // waveforms for a cycle after the select changes while idle.
-    logic [HIGH_COPIES-1:0] select_high_late;
+    logic [HIGH_COPIES-1:0] late_one;
+    logic [HIGH_COPIES-1:0] late_zero;
 
     for (genvar copy = 0; copy < HIGH_COPIES; copy++) begin : select_high_late_copy
-        (* keep *) always_ff @(posedge clock) select_high_late[copy] <= select_high[copy];
+        (* keep *) always_ff @(posedge clock) begin
+            late_one[copy] <= high_one[copy];
+            late_zero[copy] <= high_zero[copy];
+        end
     end
 
-    // Read the store in two 2:1 steps
+    // Read the store in two AND-OR steps
     // The reads run every cycle. Writes are refused while busy, so the words
     // stay fixed from the cycle after the accepting edge until the pulse ends.
-    // The first step uses the low select and the output step the late high
-    // select, both sampled on the same edge. Only the output step has a reset,
-    // released one edge after the other registers.
-    logic [WORD_BITS-1:0] pair [2];
+    // The first step uses the low select and keeps each pair inverted, and the
+    // output step the late high select, both sampled on the same edge. Only
+    // the output step has a reset, released one edge after the other
+    // registers.
+    logic [WORD_BITS-1:0] pair_n [2];
     logic [WORD_BITS-1:0] word;
 
     for (genvar b = 0; b < WORD_BITS; b++) begin : word_bit
+        localparam int LOW = b / SELECT_GROUP;
+        localparam int HIGH_LOW = (WORD_BITS + b) / SELECT_GROUP;
+        localparam int HIGH = b / SELECT_GROUP;
+
         always_ff @(posedge clock) begin
-            pair[0][b] <= select_low[b / SELECT_GROUP] ? store[1][b] : store[0][b];
-            pair[1][b] <= select_low[(WORD_BITS + b) / SELECT_GROUP] ? store[3][b] : store[2][b];
+            pair_n[0][b] <= ~((low_zero[LOW] & store[0][b]) | (low_one[LOW] & store[1][b]));
+            pair_n[1][b] <= ~((low_zero[HIGH_LOW] & store[2][b]) | (low_one[HIGH_LOW] & store[3][b]));
         end
 
         always_ff @(posedge clock or negedge leaf_n[LEAF_WORD + b / WORD_LEAF])
             if (!leaf_n[LEAF_WORD + b / WORD_LEAF]) word[b] <= 1'b0;
-            else word[b] <= select_high_late[b / SELECT_GROUP] ? pair[1][b] : pair[0][b];
+            else word[b] <= ~((late_zero[HIGH] & pair_n[0][b]) | (late_one[HIGH] & pair_n[1][b]));
     end
 
     assign weight = word[65:0];
@@ -443,21 +640,33 @@ module sequencer (
     // Launch the fill two cycles after acceptance
     logic launch;
 
-    always_ff @(posedge clock or negedge leaf_n[LEAF_STATUS+1])
-        if (!leaf_n[LEAF_STATUS+1]) launch <= 1'b0;
-        else                        launch <= started;
+    always_ff @(posedge clock or negedge leaf_n[LEAF_SEQUENCE+4])
+        if (!leaf_n[LEAF_SEQUENCE+4]) launch <= 1'b0;
+        else                          launch <= started;
 
     // Shift the fill up and the drain down
     // Both registers hold all ones for one cycle after drain[0] sets, and the
-    // finish copies clear them on the next edge.
-    logic [FINISH_COPIES-1:0] finish;
-    logic [SEGMENTS-1:0]      finish_fill;
-    logic [SEGMENTS-1:0]      finish_drain;
+    // finish copies clear them on the next edge. For the last drain step of
+    // the lanes and banks, closing repeats drain[1] and finish_end the finish
+    // copies, one pair per group, so that each group has a gate of its own.
+    logic [SEGMENTS-1:0] fill;
+    logic [SEGMENTS-1:0] finish_fill;
+    logic [SEGMENTS-1:0] finish_drain;
 
     for (genvar copy = 0; copy < FINISH_COPIES; copy++) begin : finish_copy
-        (* keep *) always_ff @(posedge clock or negedge leaf_n[LEAF_STATUS+2])
-            if (!leaf_n[LEAF_STATUS+2]) finish[copy] <= 1'b0;
-            else                        finish[copy] <= drain[0] & ~finish[copy];
+        (* keep *) always_ff @(posedge clock or negedge leaf_n[LEAF_SEQUENCE+4])
+            if (!leaf_n[LEAF_SEQUENCE+4]) finish[copy] <= 1'b0;
+            else                          finish[copy] <= drain[0] & ~finish[copy];
+    end
+
+    for (genvar copy = 0; copy < END_COPIES; copy++) begin : finish_end_copy
+        (* keep *) always_ff @(posedge clock or negedge leaf_n[LEAF_SEQUENCE+4])
+            if (!leaf_n[LEAF_SEQUENCE+4]) finish_end[copy] <= 1'b0;
+            else                          finish_end[copy] <= drain[0] & ~finish_end[copy];
+
+        (* keep *) always_ff @(posedge clock or negedge leaf_n[LEAF_COUNT+5])
+            if (!leaf_n[LEAF_COUNT+5]) closing[copy] <= 1'b0;
+            else                       closing[copy] <= drain[2] & ~finish_drain[1];
     end
 
     always_comb
@@ -491,9 +700,12 @@ module sequencer (
     // at each compare. The target is taken four cycles after the restart, one
     // cycle before the first compare, so that a settle count sampled on the
     // edge of its cause or before still applies. Only the release of sleep
-    // can share its edge with a settle count write.
-    logic [3:1] restart_late;
+    // can share its edge with a settle count write. phase_start repeats
+    // phase[0] for the step register.
+    logic [2:1] restart_late;
+    logic [1:0] take_target;
     logic [7:0] phase;
+    logic [1:0] phase_start;
     logic [5:0] count;
     logic [5:0] step;
     logic [5:0] toggle;
@@ -508,9 +720,22 @@ module sequencer (
             restart_late <= '0;
             phase <= '0;
         end else begin
-            restart_late <= {restart_late[2:1], restart[4]};
+            restart_late <= {restart_late[1], restart[4]};
             phase <= restart[0] ? 8'b0000_0001 : {phase[6:0], phase[7]};
         end
+
+    for (genvar copy = 0; copy < 2; copy++) begin : phase_copy
+        (* keep *) always_ff @(posedge clock or negedge leaf_n[LEAF_COUNT+5])
+            if (!leaf_n[LEAF_COUNT+5]) phase_start[copy] <= 1'b0;
+            else                       phase_start[copy] <= restart[0] | phase[7];
+    end
+
+    // Take the target four cycles after the restart
+    for (genvar copy = 0; copy < 2; copy++) begin : take_copy
+        (* keep *) always_ff @(posedge clock or negedge leaf_n[LEAF_COUNT+5])
+            if (!leaf_n[LEAF_COUNT+5]) take_target[copy] <= 1'b0;
+            else                       take_target[copy] <= restart_late[2];
+    end
 
     always_ff @(posedge clock or negedge leaf_n[LEAF_COUNT+1])
         if (!leaf_n[LEAF_COUNT+1]) begin
@@ -519,7 +744,9 @@ module sequencer (
         end else begin
             carry[1] <= count[0] & ~restart[3];
             for (int i = 2; i < 6; i++) carry[i] <= carry[i-1] & count[i-1] & ~restart[3];
-            step <= {carry, 1'b1} & {6{phase[0] & ~restart[4]}};
+            for (int i = 0; i < 6; i++)
+                step[i] <= (i == 0 ? 1'b1 : carry[i]) & phase_start[i / 3]
+                           & ~restart[i < 3 ? 4 : 6];
         end
 
     always_ff @(posedge clock or negedge leaf_n[LEAF_COUNT+2])
@@ -539,12 +766,12 @@ module sequencer (
         if (!leaf_n[LEAF_COUNT+3]) count <= '0;
         else count <= (count ^ toggle) & ~{6{restart[1]}};
 
-    // Take a count of 0 as 1
-    always_ff @(posedge clock)
-        target_next <= {settle_count[5:1], settle_count[0] | ~|settle_count[5:1]};
+    always_ff @(posedge clock) target_next <= settle_count;
 
-    always_ff @(posedge clock or negedge leaf_n[LEAF_COUNT+4])
-        if (!leaf_n[LEAF_COUNT+4]) target <= SETTLE_DEFAULT;
-        else if (restart_late[3])  target <= target_next;
+    for (genvar b = 0; b < 6; b++) begin : target_bit
+        always_ff @(posedge clock or negedge leaf_n[LEAF_COUNT+4])
+            if (!leaf_n[LEAF_COUNT+4])   target[b] <= SETTLE_DEFAULT[b];
+            else if (take_target[b / 3]) target[b] <= target_next[b];
+    end
 
 endmodule

@@ -16,10 +16,11 @@ SLEEP_RELEASE = 9
 # corner; the default of 160 cycles would only add simulated time.
 SETTLE_COUNT = 7
 
-# The LO starts once the macro has woken at every corner, and lo_enable lands 1.5 ns later,
-# 11 ns ahead of the leakage window, past the slowest LO start-up (9.2 ns at ss_1v08_m40c and
-# 8 GHz). The X waveform's words reach the outputs 1 ns after the window. Y follows X by 26
-# cycles, two more than a pulse's busy time.
+# The LO starts once the macro has woken at every corner, and lo_enable lands 2.5 ns later,
+# 10 ns ahead of the leakage window, past the slowest LO start-up (9.2 ns at ss_1v08_m40c and
+# 8 GHz). The select stays at 0, so the X waveform's words are on the outputs from their writes
+# on, and the X pulse's first enable rises 3 ns after the window. Y follows X by 26 cycles, two
+# more than a pulse's busy time.
 LO_ENABLE = 61
 TRIGGER_X = 77
 TRIGGER_Y = 103
@@ -51,7 +52,7 @@ def write(cycle_count):
     load(7, AMPLITUDE_Q, 63)
     load(8, SETTLE, SETTLE_COUNT)
 
-    # wake; the settle count runs from here
+    # wake; the settle count runs from the edge after the release
     at(SLEEP_RELEASE, sleep=0)
 
     # store the raised cosine as an X waveform (0) and a Y waveform (1)

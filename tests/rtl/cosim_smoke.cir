@@ -97,10 +97,10 @@ let failed = 0
 
 let wake_ns = t_power_down * 1e9
 echo "wake_ns = $&wake_ns"
-if abs(wake_ns - 14.52) < 0.05
+if abs(wake_ns - 15.52) < 0.05
   let passed = passed + 1
 else
-  echo "FAIL wake_ns, expected 14.52 (the edge at 14.51 ns that samples sleep low)"
+  echo "FAIL wake_ns, expected 15.52 (one edge after the edge at 14.51 ns that samples sleep low)"
   let failed = failed + 1
 end
 

@@ -66,6 +66,7 @@ module reset_tb;
 
     int count;
     int stale;
+    bit still_asleep;
 
     initial begin
         $display("sequencer reset test");
@@ -93,9 +94,14 @@ module reset_tb;
         // Stay asleep until sleep falls
         edges(20);
         report("asleep_until_release", power_down && !ready, "power_down fell while asleep");
+
+        // Release sleep, power_down falling one edge after the edge that samples it
         sleep = 1'b0;
         edges(1);
-        report("power_down_follows_release", !power_down, "power_down still high");
+        still_asleep = power_down;
+        edges(1);
+        report("power_down_follows_release", still_asleep && !power_down,
+               still_asleep ? "power_down still high" : "power_down fell on the edge that samples sleep low");
 
         // Program a waveform and start a pulse
         wait_ready();
@@ -138,7 +144,7 @@ module reset_tb;
         wait_ready();
         for (int k = 0; k < 11; k++) write_word(6'(k), 6'(k + 21));
         write_word(6'd11, 6'b001111);
-        edges(4);
+        edges(5);
         report("words_before_short_reset", weight != 66'd0 && polarity_i && polarity_q,
                $sformatf("weight %h, polarity %b%b", weight, polarity_q, polarity_i));
 

@@ -102,15 +102,19 @@ module sequencer_tb;
     endtask
 
     // Count edges until ready rises
+    // Take at least one step, because ready only falls one edge after the
+    // sampling edge of a write.
     task automatic ready_delay(output int cycles);
         cycles = 0;
-        while (!ready && cycles < WAIT_LIMIT) begin
+        do begin
             step();
             cycles++;
-        end
+        end while (!ready && cycles < WAIT_LIMIT);
     endtask
 
-    // Check the number of edges until ready rises
+    // Check the number of edges from the current edge until ready rises
+    // ready rises 8N + 1 edges after the sampling edge of a release of sleep
+    // or an amplitude write.
     task automatic expect_ready(input int expected, input string after);
         int cycles;
 
@@ -158,29 +162,29 @@ module sequencer_tb;
     endtask
 
     // Expected enables after rising edge j of a pulse
-    // Edge 0 accepts the trigger, edges 3 to 13 enable segments 0 to 10, and
-    // edges 14 to 24 disable them from segment 10 down.
+    // Edge 0 samples the trigger, edges 4 to 14 enable segments 0 to 10, and
+    // edges 15 to 25 disable them from segment 10 down.
     function automatic logic [10:0] staircase(input int j);
         int count;
 
-        if (j < 3)       count = 0;
-        else if (j < 14) count = j - 2;
-        else if (j < 25) count = 24 - j;
+        if (j < 4)       count = 0;
+        else if (j < 15) count = j - 3;
+        else if (j < 26) count = 25 - j;
         else             count = 0;
         return 11'((1 << count) - 1);
     endfunction
 
     // Play one pulse and check it edge by edge
-    // The trigger is sampled on the next rising edge, edge 0. A second
-    // trigger and a write can be injected on chosen edges of the pulse, and
-    // the select input is inverted after edge 0 to show that it is held.
+    // The trigger is sampled on the next rising edge, edge 0, and ready must
+    // still be high after that edge. A second trigger and a write can be
+    // injected on chosen edges of the pulse, and the select input is inverted
+    // after edge 0 to show that it is held.
     task automatic play(input logic [1:0] waveform, input logic [65:0] weights,
                         input logic [3:0] path, input int trigger_edge = -1,
                         input int write_edge = -1, input logic [5:0] write_address = 6'd0,
                         input logic [5:0] write_data = 6'd0);
         logic [10:0] expected;
 
-        check(ready && !busy, "not ready before the trigger");
         trigger = 1'b1;
         select = waveform;
         load_valid = (write_edge == 0);
@@ -189,6 +193,7 @@ module sequencer_tb;
 
         for (int j = 0; j < PULSE_EDGES; j++) begin
             step();
+            if (j == 0) check(ready, "ready low on the trigger's sampling edge");
             trigger = (trigger_edge == j + 1);
             select = ~waveform;
             load_valid = (write_edge == j + 1);
@@ -200,8 +205,8 @@ module sequencer_tb;
             check(segment_enable_q === (path[1] ? expected : 11'd0),
                   $sformatf("segment_enable_q %b, expected %b after edge %0d",
                             segment_enable_q, path[1] ? expected : 11'd0, j));
-            check(busy === (j < 24), $sformatf("busy %b after edge %0d", busy, j));
-            if (j >= 2 && j <= 24) begin
+            check(busy === (j >= 1 && j < 25), $sformatf("busy %b after edge %0d", busy, j));
+            if (j >= 3 && j <= 25) begin
                 check(weight === weights,
                       $sformatf("weight %h, expected %h after edge %0d", weight, weights, j));
                 check(polarity_i === path[2] && polarity_q === path[3],
@@ -259,7 +264,7 @@ module sequencer_tb;
         check(!trigger_error && !load_error, "an error flag is set");
         end_test();
 
-        begin_test("latency_three_cycles");
+        begin_test("latency_four_cycles");
         reset_dut();
         wake();
         load_waveform(2'd0, RAISED_COSINE, 4'b0001);
@@ -267,10 +272,12 @@ module sequencer_tb;
         step();
         trigger = 1'b0;
         start_edge = edge_count;
-        check(busy, "busy did not rise on the accepting edge");
+        check(!busy, "busy rose on the trigger's sampling edge");
+        step();
+        check(busy, "busy did not rise one edge after the trigger's sampling edge");
         while (segment_enable_i == 11'd0 && edge_count - start_edge < 10) step();
-        check(edge_count - start_edge == 3,
-              $sformatf("first enable %0d edges after acceptance", edge_count - start_edge));
+        check(edge_count - start_edge == 4,
+              $sformatf("first enable %0d edges after the trigger's sampling edge", edge_count - start_edge));
         check(segment_enable_i == 11'd1, "segment 0 is not the first enabled");
         end_test();
 
@@ -309,7 +316,19 @@ module sequencer_tb;
         wake();
         load_waveform(2'd0, RAMP, 4'b0001);
         sleep = 1'b1;
+        trigger = 1'b1;
+        step();
+        trigger = 1'b0;
+        check(ready && !busy, "not ready on the edge that first samples sleep");
+        step();
+        check(!busy && !trigger_error, "a trigger with sleep on its edge played or was flagged one edge after it");
+        step();
+        check(trigger_error, "a trigger with sleep on its edge was not flagged two edges after it");
+        step(4);
+        check(!busy && segment_enable_i == 11'd0, "a trigger with sleep on its edge played");
+        write_word(CONTROL, 6'b100000);
         step(3);
+        check(!trigger_error, "trigger_error not cleared");
         check(power_down && !ready, "not asleep");
         trigger = 1'b1;
         step();
@@ -339,14 +358,15 @@ module sequencer_tb;
         wake();
         load_waveform(2'd0, RAMP, 4'b0001);
         write_word(6'd3, 6'd17);
-        check(!ready, "ready high while the word lands");
         trigger = 1'b1;
         step();
         trigger = 1'b0;
-        check(!busy, "the trigger was accepted while the word landed");
-        check(trigger_error, "trigger_error not set");
+        check(!ready, "ready high while the word lands");
         step();
-        check(ready, "ready low two edges after the write");
+        check(!busy, "the trigger was accepted while the word landed");
+        step();
+        check(trigger_error, "trigger_error not set");
+        check(ready, "ready low three edges after the write");
         changed = RAMP;
         changed[18 +: 6] = 6'd17;
         play(2'd0, changed, 4'b0001);
@@ -375,35 +395,50 @@ module sequencer_tb;
         reset_dut();
         wake();
         load_waveform(2'd1, DESCENDING, 4'b0101);
-        play(2'd1, DESCENDING, 4'b0101, -1, 0, 6'h11, 6'd5);
-        check(load_error, "load_error not set");
-        check(!trigger_error, "trigger_error set");
-        play(2'd1, DESCENDING, 4'b0101);
+        trigger = 1'b1;
+        select = 2'd1;
+        write_word(6'h11, 6'd5);
+        trigger = 1'b0;
+        step();
+        check(!busy && !trigger_error, "the trigger played or was flagged one edge after it");
+        step();
+        check(!busy && trigger_error, "trigger_error not set two edges after the trigger");
+        check(!load_error, "load_error set");
+        settle_write();
+        changed = DESCENDING;
+        changed[6 +: 6] = 6'd5;
+        play(2'd1, changed, 4'b0101);
         end_test();
 
         begin_test("trigger_and_amplitude_same_cycle");
         reset_dut();
         wake();
         load_waveform(2'd1, DESCENDING, 4'b0101);
-        play(2'd1, DESCENDING, 4'b0101, -1, 0, AMPLITUDE_I, 6'd50);
-        check(load_error, "load_error not set");
-        check(amplitude_i == 6'd0, "amplitude_i changed");
-        check(ready, "the refused write restarted the settle count");
+        trigger = 1'b1;
+        select = 2'd1;
+        write_word(AMPLITUDE_I, 6'd50);
+        trigger = 1'b0;
+        expect_ready(161, "the write");
+        check(!busy && segment_enable_i == 11'd0, "the trigger played");
+        check(trigger_error, "trigger_error not set");
+        check(!load_error, "load_error set");
+        check(amplitude_i == 6'd50, "amplitude_i not written");
         end_test();
 
         begin_test("ready_after_wake_default");
         reset_dut();
         sleep = 1'b0;
         step();
+        check(power_down, "power_down fell on the edge that samples sleep low");
+        expect_ready(161, "the release");
         check(!power_down, "power_down did not follow sleep");
-        expect_ready(160, "the release");
         end_test();
 
         begin_test("ready_after_amplitude_default");
         reset_dut();
         wake();
         write_word(AMPLITUDE_I, 6'd63);
-        expect_ready(160, "the write");
+        expect_ready(161, "the write");
         check(amplitude_i == 6'd63, "amplitude_i not written");
         end_test();
 
@@ -412,7 +447,7 @@ module sequencer_tb;
         wake();
         write_word(SETTLE, 6'd5);
         write_word(AMPLITUDE_Q, 6'd16);
-        expect_ready(40, "the write");
+        expect_ready(41, "the write");
         check(amplitude_q == 6'd16, "amplitude_q not written");
         end_test();
 
@@ -425,7 +460,7 @@ module sequencer_tb;
         step(3);
         sleep = 1'b0;
         step();
-        expect_ready(504, "the release");
+        expect_ready(505, "the release");
         end_test();
 
         begin_test("settle_count_zero");
@@ -433,7 +468,7 @@ module sequencer_tb;
         wake();
         write_word(SETTLE, 6'd0);
         write_word(AMPLITUDE_I, 6'd8);
-        expect_ready(8, "the write");
+        expect_ready(9, "the write");
         end_test();
 
         begin_test("amplitude_restarts_count");
@@ -444,7 +479,7 @@ module sequencer_tb;
         step(9);
         check(!ready, "ready high while settling");
         write_word(AMPLITUDE_Q, 6'd9);
-        expect_ready(16, "the second write");
+        expect_ready(17, "the second write");
         end_test();
 
         begin_test("shared_registers");
@@ -458,7 +493,7 @@ module sequencer_tb;
         check(amplitude_q == 6'd27, $sformatf("amplitude_q %0d", amplitude_q));
         check(lo_enable, "lo_enable not set");
         write_word(CONTROL, 6'd0);
-        step(2);
+        step(3);
         check(!lo_enable, "lo_enable not cleared");
         end_test();
 
@@ -484,8 +519,12 @@ module sequencer_tb;
         #1;
         check(power_down, "power_down fell before the edge");
         step();
+        check(power_down, "power_down fell on the edge that samples sleep low");
+        step();
         check(!power_down, "power_down did not fall");
         sleep = 1'b1;
+        step();
+        check(!power_down, "power_down rose on the edge that samples sleep high");
         step();
         check(power_down && !ready, "power_down did not rise");
         end_test();
@@ -504,10 +543,10 @@ module sequencer_tb;
         foreach (walk[i]) begin
             select = walk[i];
             step();
-            if (i >= 2)
-                check({polarity_q, polarity_i, weight} === waveform_words(walk[i-2]),
+            if (i >= 3)
+                check({polarity_q, polarity_i, weight} === waveform_words(walk[i-3]),
                       $sformatf("select %0d followed by %0d shows weight %h, polarity %b%b",
-                                walk[i-2], walk[i-1], weight, polarity_q, polarity_i));
+                                walk[i-3], walk[i-2], weight, polarity_q, polarity_i));
         end
         select = 2'd0;
         end_test();
@@ -525,9 +564,12 @@ module sequencer_tb;
         trigger = 1'b1;
         step();
         trigger = 1'b0;
+        check(trigger_error && load_error, "the flags fell before the control word landed");
+        step();
         check(!busy, "a trigger two edges after the clear was accepted");
-        check(trigger_error, "the trigger two edges after the clear was refused without a flag");
         check(!load_error, "load_error not cleared");
+        step();
+        check(trigger_error, "the trigger two edges after the clear was refused without a flag");
         step(3);
         check(trigger_error && !load_error, "the flags changed after the refusal");
         check(lo_enable, "lo_enable not written with the clear");
@@ -569,18 +611,18 @@ module sequencer_tb;
         reset_dut();
         sleep = 1'b0;
         write_word(SETTLE, 6'd3);
-        expect_ready(24, "the release");
+        expect_ready(25, "the release");
         sleep = 1'b1;
         step(3);
         sleep = 1'b0;
         step();
         write_word(SETTLE, 6'd5);
-        expect_ready(23, "the write");
+        expect_ready(24, "the write");
         write_word(AMPLITUDE_I, 6'd1);
         write_word(SETTLE, 6'd2);
-        expect_ready(39, "the write");
+        expect_ready(40, "the write");
         write_word(AMPLITUDE_Q, 6'd1);
-        expect_ready(16, "the write");
+        expect_ready(17, "the write");
         end_test();
 
         $display("");

@@ -10,8 +10,8 @@ The sequencer plays the envelope staircase of the modulator. It holds four wavef
 | trigger, select[1:0] | in | Play waveform select on a rising edge |
 | sleep | in | Request power-down |
 | load_valid, load_address[5:0], load_data[5:0] | in | Write one word on a rising edge |
-| busy | out | High from the accepting edge until the last segment is disabled |
-| ready | out | A trigger is accepted only while ready is high and busy is low |
+| busy | out | High from the edge after the trigger's sampling edge until the last segment is disabled |
+| ready | out | A trigger is accepted only if ready is high and busy is low after its sampling edge |
 | trigger_error, load_error | out | Sticky flags for a refused trigger and a refused write |
 | segment_enable_i[10:0], segment_enable_q[10:0] | out | Segment enables of each path |
 | weight[65:0] | out | Weight bit b of segment k is weight[6k+b], shared by both paths |
@@ -33,25 +33,27 @@ Word n = load_address[3:0] of waveform w = load_address[5:4]. Words 12 to 15 are
 
 ## Timing
 
-Every input is sampled on the rising edge of clock. Drive the inputs half a period away from it.
+Every input is sampled and registered on the rising edge of clock, and the logic acts on it one edge later. Drive the inputs half a period away from the rising edge. Edges are counted from the sampling edge of a request, edge 0.
 
-A trigger is accepted on the sampling edge, called edge 0, when ready is high and busy is low. busy rises on edge 0 and falls on edge 24. The selected waveform's words reach the weight and polarity outputs on edge 2. Segment k of each enabled path is enabled on edge 3 + k and disabled on edge 24 - k, so the first enable rises exactly three cycles after the accepting edge. The select is held from edge 0 until busy falls. While the sequencer is idle, the word outputs follow the select input two edges later. Both bits of the select reach them together, so on every cycle they show the whole words of one waveform, never a mix of two. A trigger that is not accepted sets trigger_error on its sampling edge.
+A trigger sampled on edge 0 is accepted when ready is high and busy is low after edge 0, and when neither a write nor sleep high is sampled on the same edge. busy rises on edge 1 and falls on edge 25. The selected waveform's words reach the weight and polarity outputs on edge 3. Segment k of each enabled path is enabled on edge 4 + k and disabled on edge 25 - k, so the first enable rises exactly four cycles after the sampling edge. The sequencer holds the select sampled on edge 0 until busy falls, so the select input is free to change after edge 0. While the sequencer is idle, the word outputs follow the select input three edges later. Both bits of the select reach them together, so on every cycle they show the whole words of one waveform, never a mix of two. A trigger that is not accepted sets trigger_error two edges after its sampling edge.
 
-A write lands two edges after its sampling edge. It is refused while busy is high, and also when a trigger is accepted on the same edge, so a pulse never sees its words or amplitudes change. A refused write sets load_error one edge after its sampling edge.
+Because ready and busy answer a request one edge after its sampling edge, ready high and busy low read between two edges still hold after the next edge, unless the edge before sampled a trigger, a write or sleep high. You can therefore trigger on the next edge whenever you read ready high and busy low and made none of these requests on the edge before. A trigger sampled on edges 1 to 24 of a pulse is refused, and edge 25 is the first that can accept one.
 
-A clear of the error flags lands with the control word, two edges after its sampling edge, and removes only the flags of requests sampled before that edge. A trigger or write sampled on the clear's edge or later that is refused sets its flag as usual, even on the landing edge. A refused clear clears nothing and sets load_error. Note that the clear is itself a write. ready is low on the two edges that follow it, and a trigger sampled on either of them is refused and sets trigger_error again after the clear. Wait for ready before you trigger, or trigger on the third edge after the clear's sampling edge.
+A write lands three edges after its sampling edge. It is refused only while a pulse plays, that is, when busy is high after its sampling edge, as for a write sampled on edges 1 to 24 of a pulse. A pulse therefore never sees its words or amplitudes change. When a trigger and a write are sampled on the same edge, the write takes priority, so the trigger is refused and the write lands unless busy is high. A refused write sets load_error two edges after its sampling edge.
+
+A clear of the error flags lands with the control word, three edges after its sampling edge. It removes only the flags of requests sampled before its sampling edge, and keeps those of requests sampled on that edge or later, even if the flag rises on the landing edge or after it. A refused clear clears nothing and sets load_error. Note that the clear is itself a write. A trigger sampled on its edge is refused because of the write, a trigger sampled on either of the two edges after it is refused because ready is low, and the clear keeps the flag of each. Wait for ready before you trigger, or trigger on the third edge after the clear's sampling edge.
 
 ready follows these rules:
 
-- It is low while sleep is high. power_down rises on the edge that samples sleep high, and ready falls on the same edge.
-- It drops on the sampling edge of every write, refused or not, and returns two edges later, when the word has landed. A trigger sampled on either of the two edges after a write's sampling edge is therefore refused, and the third edge is the first that can accept one. This holds for writes of every word, the control and settle words included.
-- After the edge that samples sleep low, or the sampling edge of an accepted amplitude write, it stays low for exactly 8N cycles, where N is the settle count. Another amplitude write restarts the count. A settle count written before either cause, even in the cycle just before it, applies to it, and so does one sampled on the same edge as the release of sleep, the only cause that can share an edge with a write. A settle count sampled after the cause applies only from the next cause on.
+- It is low while sleep is high. ready falls and power_down rises one edge after the edge that samples sleep high.
+- It drops one edge after the sampling edge of every write, refused or not, and returns three edges after the sampling edge, when the word has landed. A trigger sampled on the edge of a write or on either of the two edges after it is therefore refused, and the third edge is the first that can accept one. This holds for writes of every word, the control and settle words included.
+- After the edge that samples sleep low, or the sampling edge of an accepted amplitude write, it stays low for exactly 8N cycles counted from the next edge, where N is the settle count, and rises 8N + 1 edges after the sampling edge of the cause. Another accepted amplitude write restarts the count. A refused one leaves the count running, so a wake-up that ends while a pulse plays still ends 8N cycles after its release. A settle count written before either cause, even in the cycle just before it, applies to it, and so does one sampled on the same edge as the release of sleep, the only cause that can share an edge with a write. A settle count sampled after the cause applies only from the next cause on.
 
-Note that a trigger on the edge that first samples sleep high is still accepted, because ready was high in that cycle.
+A trigger sampled with sleep high is refused, even on the edge that first samples sleep high, when ready is still high after that edge. Sleep raised while a pulse plays does not stop it. The pulse plays to its end while the macro is powered down, so raise sleep only while busy is low, and not on the edge after a trigger.
 
 ## Reset
 
-reset_n resets every control register at once, without a clock. Its release passes through a two-flop synchroniser whose second stage is repeated as one release register per group of at most 11 registers, so the logic first acts on the third rising edge after reset_n rises. The store, the write data and the read pipeline have no reset. Instead, every waveform word is written with zero on the second and third edges after reset_n rises, so the clock must run during the release. The word output register, which drives weight and the polarities, is released one edge later from a third stage, and first loads on the fourth edge, from the cleared store. A reset pulse of any length, even one shorter than a clock period with no edge inside it, therefore never shows the old words. After reset, power_down is high, ready is low, every other output is low, and the settle count is 20.
+reset_n resets every control register at once, without a clock. The input registers reset to an idle host, asleep, with no trigger, no write and select 0. The release passes through a two-flop synchroniser whose second stage is repeated as one release register per group of at most 11 registers. The input registers are released with the other control registers, so they first sample the inputs on the third rising edge after reset_n rises, and the logic acts on those inputs one edge later. Requests on the first two edges are ignored. The store, the write data and the read pipeline have no reset. Instead, every waveform word is written with zero on the second and third edges after reset_n rises, so the clock must run during the release. The word output register, which drives weight and the polarities, is released one edge later from a third stage, and first loads on the fourth edge, from the cleared store. A reset pulse of any length, even one shorter than a clock period with no edge inside it, therefore never shows the old words. After reset, power_down is high, ready is low, every other output is low, and the settle count is 20.
 
 ## Co-simulation in ngspice
 
@@ -101,9 +103,21 @@ d_cosim and the XSPICE bridges default to 1 ns delays, which is a whole clock pe
 
 | Test | Checks | Result |
 |---|---|---|
-| tests/rtl/sequencer_tb.sv | The enable sequence edge by edge for I only, Q only and both paths, the three-cycle latency and all four waveforms. Refusal of a trigger while busy, on the last busy edge, asleep, settling and while a word lands. Refusal of a write while busy, with the playing words unchanged, and a trigger and a write on the same edge. ready after a release of sleep and after an amplitude write, with the default and written counts. The shared registers, the error clear and power_down. The whole words of the waveform selected two edges earlier on the outputs on every idle cycle, for every ordered pair of selects and a 200-step random walk (idle_select_whole_words). A clear that removes the flags set before it, keeps the flag of a trigger refused on its own edge, one edge or two edges after it, and lets a trigger three edges after it play (clear_then_refused_trigger). A settle count sampled with the release of sleep, which applies to that wake-up, and one sampled on the edge after a release or an amplitude write, which applies only to the next cause (settle_write_with_wake). No output may be unknown on any cycle. It prints failures | 26 passed, 0 failed |
+| tests/rtl/sequencer_tb.sv | The enable sequence edge by edge for I only, Q only and both paths, the four cycles from the trigger's sampling edge to the first enable and all four waveforms. Refusal of a trigger while busy, on the last busy edge, with sleep on its edge, asleep, settling and while a word lands. Refusal of a write while busy, with the playing words unchanged. A trigger sampled with a weight write or an amplitude write, which is refused and flagged while the write lands. ready after a release of sleep and after an amplitude write, with the default and written counts. The shared registers, the error clear and power_down. The whole words of the waveform selected three edges earlier on the outputs on every idle cycle, for every ordered pair of selects and a 200-step random walk (idle_select_whole_words). A clear that removes the flags set before it, keeps the flag of a trigger refused on its own edge, one edge or two edges after it, and lets a trigger three edges after it play (clear_then_refused_trigger). A settle count sampled with the release of sleep, which applies to that wake-up, and one sampled on the edge after a release or an amplitude write, which applies only to the next cause (settle_write_with_wake). No output may be unknown on any cycle. It prints failures | 26 passed, 0 failed |
 | tests/rtl/reset_tb.sv | Every output is known and at its reset value in reset without a clock, after the release, and one picosecond after an asynchronous reset in the middle of a pulse. The store and the shared registers are cleared by reset. Every output stays at its reset value on each of the 12 cycles after a 600 ps reset pulse with no clock edge in it, and the store is cleared (short_reset_pulse). It prints reset_unknown_outputs | 15 passed, 0 failed |
-| tests/rtl/cosim_smoke.cir | The wrapper in ngspice through adc_bridge and dac_bridge. It checks the wake-up edge, the 8-cycle settle, the 3-cycle latency, the 10 ns fill, the 1 ns top, the 21 ns width of segment 0, the 24 ns busy, both paths together and one weight bit | 9 passed, 0 failed |
+| tests/rtl/cosim_smoke.cir | The wrapper in ngspice through adc_bridge and dac_bridge. It checks the fall of power_down one edge after the release of sleep, the 8-cycle settle, the 3 ns from the rise of busy to the first enable, the 10 ns fill, the 1 ns top, the 21 ns width of segment 0, the 24 ns busy, both paths together and one weight bit | 9 passed, 0 failed |
+
+### Logic bench
+
+benches/logic_tb.sv runs the sequencer with the real-number model of the macro (model/cruxpulse_model.sv) and holds both to the rules of this guide. A cycle reference written from those rules (benches/logic_reference.svh) predicts busy, ready, both error flags, power_down, the segment enables, the word outputs, both amplitudes and lo_enable. The bench compares every one of them with it on every cycle from the first reset on, together with the units that the model sums from the enables and weights, and no output may be unknown on any of those cycles. Directed cases add their own checks on the edges that this guide names. Each failed check is printed with its cycle, and the bench ends with a line "N passed, M failed".
+
+Run it with `make logic`, or with `python3 -m scripts.logic_bench` from the project root. The script writes the model's parameters from tests/cases/model_parameters_typical.txt into its work folder (build/logic, or $SIGNOFF_DIR under the sign-off), compiles and runs the logic bench and tests/rtl/reset_tb.sv, and prints two figures: `failures`, from the logic bench's last line, and `reset_unknown_outputs`, from the reset test. It exits non-zero when a compile or a run fails, or when a summary line is missing, garbled or repeated. The sign-off runs it as the bench logic, whose rows logic_bench and logic_reset hold both figures at 0. Its fault, fault_logic, applies tests/faults/drain_order.patch, which shifts the drain register up instead of down.
+
+| Test | Checks | Result |
+|---|---|---|
+| benches/logic_tb.sv | Writes of every word of all four waveforms and of the shared registers through several waveform fields, with ready still high on the sampling edge, low on the next two edges and high again three edges after it, and each amplitude and lo_enable landing exactly three edges after its sampling edge. All four waveforms played with I only, Q only, both paths and neither, checked edge by edge for busy, the enables, the words and the model's units and drive against the staircase of the programmed weights. Three of the weight sets are asymmetric, because a drain in the wrong order leaves symmetric weights at the same levels. Refusal of a trigger while busy, on the last busy edge, asleep, while settling, and on the edge of writes of a weight, the control word and the settle word or on either edge after them, with acceptance on the next edge that this guide allows. A pulse that plays to its end through sleep raised on the edge after its trigger, and refusal of a trigger sampled with sleep high, both on the edge that first samples sleep and with sleep high on that edge alone, with ready back 8 cycles after the edge that follows that release. Refusal of a write while busy and on the last busy edge, and of a clear while busy. A trigger sampled with a weight write or an amplitude write, which is refused and flagged two edges later while the write lands, and one sampled with a clear, which lands and keeps that trigger's flag. A clear with a trigger on its edge, one, two or three edges after it, or none. Settle counts of 0, written before, with, just before and just after a release or an amplitude write, and a restarted count. A pulse with sleep high for two cycles and released while busy, settle count 1 and an amplitude write refused four, five, or four and five edges after the release, with ready low for exactly 8 cycles from the edge after the release (g5_refused_amplitude_write). Triggers and writes on the first three edges after the release of reset. A reset in the middle of a pulse. Three random host runs of 2000 cycles (seeds 1 to 3) with triggers, writes of every word, sleep and resets, each of which must see pulses, refused triggers and writes, clears, wake-ups and amplitude writes | 13330 passed, 0 failed |
+
+The result comes from `python3 -m scripts.logic_bench` on this RTL, which took about 21 s of CPU time, 20 s of it in the logic bench.
 
 ## Timing run
 
