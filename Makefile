@@ -8,7 +8,7 @@ PULSE_DIR := build/signoff/cruxpulse.sim.pulse/spec/pulse/tt_1v20_25c
 include rtl/rtl.mk
 include model/model.mk
 
-.PHONY: all pulse test test-python signoff stimulus-check layout crossed
+.PHONY: all pulse test test-python signoff stimulus-check layout crossed phase-mismatch
 
 all: rtl
 
@@ -59,3 +59,12 @@ crossed: rtl layout
 	-$(SIGNOFF) sim corners/crossed.toml bias_startup wake_up lo_stability sleep_current --corner $(CROSSED_CORNERS) -j $(JOBS) --out build/crossed_static
 	-$(SIGNOFF) sim corners/crossed.toml peak_output lo_startup --corner $(CROSSED_CORNERS) --at flo=8e9 -j $(JOBS) --out build/crossed_lo
 	$(PYTHON) scripts/crossed_report.py "make crossed" build/crossed_static build/crossed_lo > doc/crossed_corners.md
+
+# Carrier phase error at 8 GHz under mismatch, 30 samples at typical and slow-cold, outside CI
+# signoff exits non-zero when a sample misses the limit, so its status is ignored here and
+# the report script fails instead when a sample is missing or unreadable.
+PHASE_CONFIG := signoff/_phase_mismatch.toml
+PHASE_DIR := build/phase_mismatch
+phase-mismatch: layout
+	-$(SIGNOFF) sim $(PHASE_CONFIG) phase_error --corner tt_1v20_25c,ss_1v08_m40c --at flo=8e9 -j $(JOBS) --out $(PHASE_DIR)
+	$(PYTHON) -m scripts.phase_mismatch $(PHASE_CONFIG) $(PHASE_DIR) doc/phase_mismatch.md
