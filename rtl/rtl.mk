@@ -10,7 +10,7 @@ VVP ?= /usr/local/bin/vvp
 NGSPICE ?= ngspice
 PYTHON ?= python3
 
-.PHONY: rtl rtl-test logic
+.PHONY: rtl rtl-test logic flow
 
 rtl: $(RTL_BUILD)/cruxpulse_cosim.vvp
 
@@ -45,3 +45,7 @@ rtl-test: $(RTL_TESTS:%=$(RTL_BUILD)/%.vvp) $(RTL_BUILD)/cruxpulse_cosim.vvp
 # Run the logic bench with the model, and the reset test, as the sign-off does
 logic:
 	cd $(RTL_ROOT) && $(PYTHON) -m scripts.logic_bench
+
+# Take the sequencer through the kit's stock flow, as the sign-off's flow bench does
+flow:
+	cd $(RTL_ROOT) && sh flow/run.sh build/flow/run

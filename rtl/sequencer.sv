@@ -48,58 +48,57 @@ module sequencer (
     // inputs ahead of a second gate or a multiplexer. Every copy is its own
     // kept register, because synthesis would otherwise merge the copies back
     // into one heavily loaded net.
-    localparam int LANES = 7;
+    localparam int LANES = 12;
     localparam int SOURCE_GROUP = 4;
-    localparam int WORD_GROUP = 4;
+    localparam int WORD_GROUP = 2;
     localparam int WAVEFORM_COPIES = WORDS / WORD_GROUP;
     localparam int SELECT_GROUP = 3;
     localparam int LOW_COPIES = (2 * WORD_BITS + SELECT_GROUP - 1) / SELECT_GROUP;
     localparam int HIGH_COPIES = (WORD_BITS + SELECT_GROUP - 1) / SELECT_GROUP;
-    localparam int HELD = 2 * LOW_COPIES + 2 * HIGH_COPIES;
-    localparam int HOLD_GROUP = 2;
-    localparam int HOLD_COPIES = (HELD + HOLD_GROUP - 1) / HOLD_GROUP;
-    localparam int HOLD_BANK = 4;
+    localparam int PAIRS = LOW_COPIES + HIGH_COPIES;
+    localparam int PAIR_GROUP = 3;
+    localparam int HOLD_COPIES = (PAIRS + PAIR_GROUP - 1) / PAIR_GROUP;
+    localparam int HOLD_BANK = 2;
     localparam int HOLD_BANKS = (HOLD_COPIES + HOLD_BANK - 1) / HOLD_BANK;
     localparam int READY_SOURCES = LANES + HOLD_BANKS;
     localparam int SOURCE_COPIES = (READY_SOURCES + SOURCE_GROUP - 1) / SOURCE_GROUP;
-    localparam int RESTART_COPIES = 7;
+    localparam int RESTART_COPIES = 5 + SOURCE_COPIES + 1;
     localparam int SETTLE_RESTART = 5;
+    localparam int SETTLING_RESTART = 5 + SOURCE_COPIES;
     localparam int FINISH_COPIES = 3;
     localparam int END_COPIES = 4;
-    localparam int CLEAR_GROUP = 8;
-    localparam int CLEAR_ENABLE_COPIES = 2 * WAVEFORMS * WORDS / CLEAR_GROUP;
-    localparam int CLEAR_COPIES = CLEAR_ENABLE_COPIES + 2 * WAVEFORMS;
-    localparam int TRIGGER_USERS = LANES + HOLD_COPIES + 1;
+    localparam int CLEAR_COPIES = 4 * WAVEFORMS;
+    localparam int TRIGGER_USERS = LANES + 2 * HOLD_COPIES + 1;
     localparam int TRIGGER_COPIES = (TRIGGER_USERS + 3) / 4;
     localparam int VALID_USERS = SOURCE_COPIES + 2;
     localparam int VALID_COPIES = (VALID_USERS + 3) / 4;
     localparam int QUIET_COPIES = (READY_SOURCES + 3) / 4;
     localparam int SLEEP_USERS = SOURCE_COPIES + 2;
     localparam int SLEEP_COPIES = (SLEEP_USERS + 3) / 4;
-    localparam int LOW_INPUTS = (2 * LOW_COPIES + 1) / 2;
-    localparam int HIGH_INPUTS = (2 * HIGH_COPIES + 1) / 2;
-    localparam int AMPLITUDE_COPIES = 2;
+    localparam int LOW_INPUTS = (LOW_COPIES + 1) / 2;
+    localparam int HIGH_INPUTS = (HIGH_COPIES + 1) / 2;
+    localparam int CLEAR_SOURCES = 8;
+    localparam int AMPLITUDE_COPIES = (RESTART_COPIES + 2) / 3;
 
     // Status lanes
     // Lane 0 drives busy, ready, started and the refused trigger, lanes 1
-    // to 3 the waveform write requests, lane 4 the shared write requests and
-    // two restart copies, lanes 5 and 6 the other restart copies.
-    localparam int RESTART_LANE_FIRST = 4;
+    // to 6 the waveform write requests, lane 7 the shared write requests and
+    // two restart copies, lanes 8 to 11 the other restart copies.
+    localparam int RESTART_LANE_FIRST = 7;
 
     // Reset release groups of at most 11 registers
     localparam int LEAF = 11;
     localparam int INPUT_REGISTERS = TRIGGER_COPIES + 1 + VALID_COPIES + QUIET_COPIES + SLEEP_COPIES
-                                     + LOW_INPUTS + HIGH_INPUTS + 8 + WAVEFORMS + AMPLITUDE_COPIES;
+                                     + 2 * LOW_INPUTS + 2 * HIGH_INPUTS + 8 + WAVEFORMS
+                                     + AMPLITUDE_COPIES;
     localparam int LEAF_INPUT = 0;
     localparam int LEAF_LANE = LEAF_INPUT + (INPUT_REGISTERS + LEAF - 1) / LEAF;
     localparam int LEAF_STATUS = LEAF_LANE + (3 * LANES + LEAF - 1) / LEAF;
     localparam int STATUS_REGISTERS = 11 + 2 * SOURCE_COPIES;
     localparam int LEAF_RESTART = LEAF_STATUS + (STATUS_REGISTERS + LEAF - 1) / LEAF;
-    localparam int LEAF_HOLD = LEAF_RESTART + 1;
-    localparam int HOLD_REGISTERS = HOLD_COPIES + 2 * HOLD_BANKS;
-    localparam int LEAF_REQUEST = LEAF_HOLD + (HOLD_REGISTERS + LEAF - 1) / LEAF;
-    localparam int REQUEST_REGISTERS = 16 + WAVEFORMS * WAVEFORM_COPIES;
-    localparam int LEAF_SHARED = LEAF_REQUEST + (REQUEST_REGISTERS + LEAF - 1) / LEAF;
+    localparam int LEAF_HOLD = LEAF_RESTART + (RESTART_COPIES + LEAF) / LEAF;
+    localparam int HOLD_REGISTERS = 2 * HOLD_COPIES + 2 * HOLD_BANKS;
+    localparam int LEAF_SHARED = LEAF_HOLD + (HOLD_REGISTERS + LEAF - 1) / LEAF;
     localparam int LEAF_WORD = LEAF_SHARED + 3;
     localparam int WORD_LEAF = 10;
     localparam int LEAF_SEQUENCE = LEAF_WORD + (WORD_BITS + WORD_LEAF - 1) / WORD_LEAF;
@@ -138,20 +137,23 @@ module sequencer (
     // Clear the store through its write path
     // The store, the write data and the read pipeline have no reset. clearing
     // is set by reset_n and falls two edges after its release, so that every
-    // waveform word is written with zero on the second and third edges. A
+    // waveform word is written with zero on the second and third edges. The
+    // write requests are set with it and fall one edge earlier. A
     // write sampled on the third edge, the first that the input registers
     // take, lands after them.
-    logic                    clear_source;
-    logic [CLEAR_COPIES-1:0] clearing;
+    logic [CLEAR_SOURCES-1:0] clear_source;
+    logic [CLEAR_COPIES-1:0]  clearing;
 
-    always_ff @(posedge clock or negedge reset_n)
-        if (!reset_n) clear_source <= 1'b1;
-        else          clear_source <= 1'b0;
+    for (genvar copy = 0; copy < CLEAR_SOURCES; copy++) begin : clear_source_copy
+        (* keep *) always_ff @(posedge clock or negedge reset_n)
+            if (!reset_n) clear_source[copy] <= 1'b1;
+            else          clear_source[copy] <= 1'b0;
+    end
 
     for (genvar copy = 0; copy < CLEAR_COPIES; copy++) begin : clear_copy
         (* keep *) always_ff @(posedge clock or negedge reset_n)
             if (!reset_n) clearing[copy] <= 1'b1;
-            else          clearing[copy] <= clear_source;
+            else          clearing[copy] <= clear_source[0];
     end
 
     // Register the host inputs
@@ -168,8 +170,8 @@ module sequencer (
     localparam int INPUT_QUIET = INPUT_VALID + VALID_COPIES;
     localparam int INPUT_SLEEP = INPUT_QUIET + QUIET_COPIES;
     localparam int INPUT_LOW = INPUT_SLEEP + SLEEP_COPIES;
-    localparam int INPUT_HIGH = INPUT_LOW + LOW_INPUTS;
-    localparam int INPUT_WORD = INPUT_HIGH + HIGH_INPUTS;
+    localparam int INPUT_HIGH = INPUT_LOW + 2 * LOW_INPUTS;
+    localparam int INPUT_WORD = INPUT_HIGH + 2 * HIGH_INPUTS;
     localparam int INPUT_WAVEFORM = INPUT_WORD + 8;
     localparam int INPUT_AMPLITUDE = INPUT_WAVEFORM + WAVEFORMS;
 
@@ -178,8 +180,10 @@ module sequencer (
     logic [VALID_COPIES-1:0]     valid_in;
     logic [QUIET_COPIES-1:0]     quiet_in;
     logic [SLEEP_COPIES-1:0]     sleep_in;
-    logic [LOW_INPUTS-1:0]       low_in;
-    logic [HIGH_INPUTS-1:0]      high_in;
+    logic [LOW_INPUTS-1:0]       low_in_one;
+    logic [LOW_INPUTS-1:0]       low_in_zero;
+    logic [HIGH_INPUTS-1:0]      high_in_one;
+    logic [HIGH_INPUTS-1:0]      high_in_zero;
     logic [3:0]                  word_low_in;
     logic [3:0]                  word_high_in;
     logic [WAVEFORMS-1:0]        waveform_in;
@@ -222,19 +226,29 @@ module sequencer (
     end
 
     for (genvar copy = 0; copy < LOW_INPUTS; copy++) begin : low_copy
-        localparam int LEAF_N = LEAF_INPUT + (INPUT_LOW + copy) / LEAF;
+        localparam int LEAF_N = LEAF_INPUT + (INPUT_LOW + 2 * copy) / LEAF;
 
         (* keep *) always_ff @(posedge clock or negedge leaf_n[LEAF_N])
-            if (!leaf_n[LEAF_N]) low_in[copy] <= 1'b0;
-            else                 low_in[copy] <= select[0];
+            if (!leaf_n[LEAF_N]) begin
+                low_in_one[copy] <= 1'b0;
+                low_in_zero[copy] <= 1'b1;
+            end else begin
+                low_in_one[copy] <= select[0];
+                low_in_zero[copy] <= ~select[0];
+            end
     end
 
     for (genvar copy = 0; copy < HIGH_INPUTS; copy++) begin : high_copy
-        localparam int LEAF_N = LEAF_INPUT + (INPUT_HIGH + copy) / LEAF;
+        localparam int LEAF_N = LEAF_INPUT + (INPUT_HIGH + 2 * copy) / LEAF;
 
         (* keep *) always_ff @(posedge clock or negedge leaf_n[LEAF_N])
-            if (!leaf_n[LEAF_N]) high_in[copy] <= 1'b0;
-            else                 high_in[copy] <= select[1];
+            if (!leaf_n[LEAF_N]) begin
+                high_in_one[copy] <= 1'b0;
+                high_in_zero[copy] <= 1'b1;
+            end else begin
+                high_in_one[copy] <= select[1];
+                high_in_zero[copy] <= ~select[1];
+            end
     end
 
     // Predecode the word field in two halves
@@ -268,13 +282,13 @@ module sequencer (
     end
 
     // Users of the input copies
-    // The trigger's users are the lanes, the hold copies and started. The
+    // The trigger's users are the lanes, the hold and follow copies and started. The
     // users of load_valid are the landing copies, the shared requests and
     // the refused trigger, and those of sleep the settled copies, settling
     // and power_down. The quiet copies serve the ready copies of the lanes
     // and the banks.
     localparam int USER_HOLD = LANES;
-    localparam int USER_STARTED = LANES + HOLD_COPIES;
+    localparam int USER_STARTED = LANES + 2 * HOLD_COPIES;
     localparam int USER_SHARED = SOURCE_COPIES;
     localparam int SLEEP_OWN = SOURCE_COPIES;
 
@@ -296,7 +310,7 @@ module sequencer (
 
         (* keep *) always_ff @(posedge clock or negedge leaf_n[LEAF_STATUS + (REGISTER + 1) / LEAF])
             if (!leaf_n[LEAF_STATUS + (REGISTER + 1) / LEAF]) settled[copy] <= 1'b0;
-            else settled[copy] <= ~sleep_in[copy / 4] & ~restart[SETTLE_RESTART]
+            else settled[copy] <= ~sleep_in[copy / 4] & ~restart[SETTLE_RESTART + copy]
                                   & (settled[copy] | (settling & expire));
     end
 
@@ -362,21 +376,21 @@ module sequencer (
     // Restart the settle count one cycle after its cause
     // Sleep and an accepted amplitude write restart the count. A write that
     // is refused because a pulse is playing must not, because a wake-up may
-    // be counting then. Copy SETTLE_RESTART also restarts settled and
-    // settling.
+    // be counting then. The copies from SETTLE_RESTART on restart the settled
+    // copies and settling, one each.
     for (genvar copy = 0; copy < RESTART_COPIES; copy++) begin : restart_copy
         localparam int LANE = RESTART_LANE_FIRST + (copy + 1) / 3;
 
-        (* keep *) always_ff @(posedge clock or negedge leaf_n[LEAF_RESTART])
-            if (!leaf_n[LEAF_RESTART]) restart[copy] <= 1'b0;
+        (* keep *) always_ff @(posedge clock or negedge leaf_n[LEAF_RESTART + copy / LEAF])
+            if (!leaf_n[LEAF_RESTART + copy / LEAF]) restart[copy] <= 1'b0;
             else restart[copy] <= power_down
-                                  | (amplitude_in[copy * AMPLITUDE_COPIES / RESTART_COPIES]
+                                  | (amplitude_in[copy / 3]
                                      & ~busy_lane[LANE]);
     end
 
-    always_ff @(posedge clock or negedge leaf_n[LEAF_RESTART])
-        if (!leaf_n[LEAF_RESTART]) settling <= 1'b0;
-        else settling <= ~sleep_in[SLEEP_OWN / 4] & (restart[SETTLE_RESTART] | (settling & ~expire));
+    always_ff @(posedge clock or negedge leaf_n[LEAF_RESTART + RESTART_COPIES / LEAF])
+        if (!leaf_n[LEAF_RESTART + RESTART_COPIES / LEAF]) settling <= 1'b0;
+        else settling <= ~sleep_in[SLEEP_OWN / 4] & (restart[SETTLING_RESTART] | (settling & ~expire));
 
     // Register the write requests
     // A write is refused while busy is high. The word field is decoded alone,
@@ -388,22 +402,25 @@ module sequencer (
     logic                       load_refused;
     logic                       keep_flags;
 
+    // Set the waveform requests while clearing
+    // They are set by reset_n and fall on the second edge after its release,
+    // so that the write enables, one edge later, clear the store on the
+    // second and third edges with a single gate each.
     for (genvar n = 0; n < 16; n++) begin : word_request
-        localparam int LEAF_N = LEAF_REQUEST + n / LEAF;
-
-        always_ff @(posedge clock or negedge leaf_n[LEAF_N])
-            if (!leaf_n[LEAF_N]) word_select[n] <= 1'b0;
-            else                 word_select[n] <= word_low_in[n % 4] & word_high_in[n / 4];
+        (* keep *) always_ff @(posedge clock or negedge reset_n)
+            if (!reset_n) word_select[n] <= 1'b1;
+            else word_select[n] <= clear_source[n / 5] | (word_low_in[n % 4] & word_high_in[n / 4]);
     end
 
     for (genvar w = 0; w < WAVEFORMS; w++) begin : waveform_request
         for (genvar copy = 0; copy < WAVEFORM_COPIES; copy++) begin : group
-            localparam int REGISTER = 16 + w * WAVEFORM_COPIES + copy;
             localparam int LANE = 1 + (w * WAVEFORM_COPIES + copy) / 4;
+            localparam int SOURCE = 4 + (w * WAVEFORM_COPIES + copy) / 6;
 
-            (* keep *) always_ff @(posedge clock or negedge leaf_n[LEAF_REQUEST + REGISTER / LEAF])
-                if (!leaf_n[LEAF_REQUEST + REGISTER / LEAF]) waveform_write[w][copy] <= 1'b0;
-                else waveform_write[w][copy] <= waveform_in[w] & ~busy_lane[LANE];
+            (* keep *) always_ff @(posedge clock or negedge reset_n)
+                if (!reset_n) waveform_write[w][copy] <= 1'b1;
+                else waveform_write[w][copy] <= clear_source[SOURCE]
+                                                | (waveform_in[w] & ~busy_lane[LANE]);
         end
     end
 
@@ -417,17 +434,19 @@ module sequencer (
         end
 
     // Sample the write data
-    // A settle count of 0 acts as 1, so the count is adjusted as it is
-    // sampled, where the input has time for it.
+    // A settle count of 0 acts as 1, so the count is adjusted on its way in,
+    // with the zero test split between the input register and the sample.
     logic [5:0] data_in;
     logic [5:0] settle_in;
+    logic [1:0] settle_any_in;
     logic [5:0] data_sample [4];
     logic [5:0] settle_sample;
 
     always_ff @(posedge clock) begin
         data_in <= load_data;
-        settle_in <= {load_data[5:1], load_data[0] | ~|load_data[5:1]};
-        settle_sample <= settle_in;
+        settle_in <= load_data;
+        settle_any_in <= {|load_data[5:3], |load_data[2:1]};
+        settle_sample <= {settle_in[5:1], settle_in[0] | ~|settle_any_in};
     end
 
     // Copy the sampled data per waveform
@@ -437,18 +456,14 @@ module sequencer (
 
     // Enable the words that were not refused
     // Enable k is word k % 12 of waveform k / 12, and the last four are the
-    // shared registers. Each enable has two copies, one per half word. The
-    // waveform words are also enabled while clearing.
+    // shared registers. Each enable has two copies, one per half word.
     logic [1:0] write_enable [ENABLES];
 
     for (genvar k = 0; k < WAVEFORMS * WORDS; k++) begin : waveform_enable
         for (genvar half = 0; half < 2; half++) begin : half_copy
-            localparam int CLEAR = (2 * k + half) / CLEAR_GROUP;
-
             (* keep *) always_ff @(posedge clock)
-                write_enable[k][half] <= clearing[CLEAR]
-                                         | (word_select[k % WORDS]
-                                            & waveform_write[k / WORDS][(k % WORDS) / WORD_GROUP]);
+                write_enable[k][half] <= word_select[k % WORDS]
+                                         & waveform_write[k / WORDS][(k % WORDS) / WORD_GROUP];
         end
     end
 
@@ -470,7 +485,7 @@ module sequencer (
 
     for (genvar w = 0; w < WAVEFORMS; w++) begin : data_copy
         for (genvar quarter = 0; quarter < 4; quarter++) begin : quarter_copy
-            localparam int CLEAR = CLEAR_ENABLE_COPIES + 2 * w + quarter / 2;
+            localparam int CLEAR = 4 * w + quarter;
 
             (* keep *) always_ff @(posedge clock)
                 write_data[w][quarter] <= data_sample[w] & ~{6{clearing[CLEAR]}};
@@ -539,12 +554,14 @@ module sequencer (
         end
 
     // Hold the select while busy
-    // Each hold copy is a copy of busy, with a ready and a last drain step
-    // per bank of copies. While idle the select copies follow the select
-    // input, and the accepting edge is the last one that they follow. Both
-    // values of each select bit are kept, so that the read steps are AND-OR
-    // gates.
+    // Each hold copy is a copy of busy, and each follow copy its inverse,
+    // with a ready and a last drain step per bank. While idle the select
+    // copies follow the select input, and the accepting edge is the last one
+    // that they follow. Both values of each select bit are kept, each in a
+    // register loaded through one AND-OR gate from the other value or the
+    // input of its own sense, so that the hold costs no multiplexer.
     logic [HOLD_COPIES-1:0] hold;
+    logic [HOLD_COPIES-1:0] follow;
     logic [HOLD_BANKS-1:0]  ready_bank;
     logic [HOLD_BANKS-1:0]  ending_bank;
     logic [LOW_COPIES-1:0]  low_one;
@@ -554,8 +571,8 @@ module sequencer (
 
     for (genvar bank = 0; bank < HOLD_BANKS; bank++) begin : hold_bank
         localparam int SOURCE = (LANES + bank) / SOURCE_GROUP;
-        localparam int LEAF_READY = LEAF_HOLD + (HOLD_COPIES + bank) / LEAF;
-        localparam int LEAF_ENDING = LEAF_HOLD + (HOLD_COPIES + HOLD_BANKS + bank) / LEAF;
+        localparam int LEAF_READY = LEAF_HOLD + (2 * HOLD_COPIES + bank) / LEAF;
+        localparam int LEAF_ENDING = LEAF_HOLD + (2 * HOLD_COPIES + HOLD_BANKS + bank) / LEAF;
 
         (* keep *) always_ff @(posedge clock or negedge leaf_n[LEAF_READY])
             if (!leaf_n[LEAF_READY]) ready_bank[bank] <= 1'b0;
@@ -569,29 +586,37 @@ module sequencer (
 
     for (genvar copy = 0; copy < HOLD_COPIES; copy++) begin : hold_copy
         localparam int BANK = copy / HOLD_BANK;
-        localparam int LEAF_N = LEAF_HOLD + copy / LEAF;
+        localparam int LEAF_N = LEAF_HOLD + 2 * copy / LEAF;
+        localparam int LEAF_FOLLOW = LEAF_HOLD + (2 * copy + 1) / LEAF;
 
         (* keep *) always_ff @(posedge clock or negedge leaf_n[LEAF_N])
             if (!leaf_n[LEAF_N]) hold[copy] <= 1'b0;
-            else hold[copy] <= (trigger_in[(USER_HOLD + copy) / 4] & ready_bank[BANK] & ~hold[copy])
+            else hold[copy] <= (trigger_in[(USER_HOLD + 2 * copy) / 4] & ready_bank[BANK] & ~hold[copy])
                                | (hold[copy] & ~ending_bank[BANK]);
+
+        (* keep *) always_ff @(posedge clock or negedge leaf_n[LEAF_FOLLOW])
+            if (!leaf_n[LEAF_FOLLOW]) follow[copy] <= 1'b1;
+            else follow[copy] <= ~((trigger_in[(USER_HOLD + 2 * copy + 1) / 4] & ready_bank[BANK]
+                                    & follow[copy])
+                                   | (~follow[copy] & ~ending_bank[BANK]));
     end
 
     for (genvar copy = 0; copy < LOW_COPIES; copy++) begin : select_low_copy
-        (* keep *) always_ff @(posedge clock)
-            if (!hold[copy / HOLD_GROUP]) low_one[copy] <= low_in[copy / 2];
+        localparam int HOLD = copy / PAIR_GROUP;
 
-        (* keep *) always_ff @(posedge clock)
-            if (!hold[(LOW_COPIES + copy) / HOLD_GROUP]) low_zero[copy] <= ~low_in[(LOW_COPIES + copy) / 2];
+        (* keep *) always_ff @(posedge clock) begin
+            low_one[copy] <= ~((follow[HOLD] & low_in_zero[copy / 2]) | (hold[HOLD] & low_zero[copy]));
+            low_zero[copy] <= ~((follow[HOLD] & low_in_one[copy / 2]) | (hold[HOLD] & low_one[copy]));
+        end
     end
 
     for (genvar copy = 0; copy < HIGH_COPIES; copy++) begin : select_high_copy
-        (* keep *) always_ff @(posedge clock)
-            if (!hold[(2 * LOW_COPIES + copy) / HOLD_GROUP]) high_one[copy] <= high_in[copy / 2];
+        localparam int HOLD = (LOW_COPIES + copy) / PAIR_GROUP;
 
-        (* keep *) always_ff @(posedge clock)
-            if (!hold[(2 * LOW_COPIES + HIGH_COPIES + copy) / HOLD_GROUP])
-                high_zero[copy] <= ~high_in[(HIGH_COPIES + copy) / 2];
+        (* keep *) always_ff @(posedge clock) begin
+            high_one[copy] <= ~((follow[HOLD] & high_in_zero[copy / 2]) | (hold[HOLD] & high_zero[copy]));
+            high_zero[copy] <= ~((follow[HOLD] & high_in_one[copy / 2]) | (hold[HOLD] & high_one[copy]));
+        end
     end
 
     // Delay the high select by one edge

@@ -140,7 +140,7 @@ module reset_tb;
                "a shared register kept its value through reset");
 
         // Program the waveform again and show it on the outputs while idle
-        while (busy) edges(1);
+        for (int cycles = 0; busy && cycles < 1000; cycles++) edges(1);
         wait_ready();
         for (int k = 0; k < 11; k++) write_word(6'(k), 6'(k + 21));
         write_word(6'd11, 6'b001111);

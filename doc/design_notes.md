@@ -181,7 +181,7 @@ phase_error now runs trapezoidal at a 17th of the period, which stays as close t
 
 **A single 4:1 read multiplexer stage left +0.05 ns of setup slack at fan-out 1 and went negative with fan-out.** It became two 2:1 stages on edges 1 and 2.
 
-**The write-refusal path (accept to 52 enables) was about -0.6 ns.** Refusal is now registered in copies, writes land two edges later, and ready drops for two cycles after each write.
+**The write-refusal path (accept to 52 enables) was about -0.6 ns.** Refusal was registered in copies, so writes landed two edges after their sampling edge (three since the inputs are registered, below), and ready drops for two cycles after each write.
 
 **One synchronised reset to about 820 flops gave -24 ns of recovery slack.** Release registers now drive at most 11 loads each, and the data pipeline has no reset. A three-stage release then lost the host's amplitude write on the third edge, which led to a replicated second synchroniser stage.
 
@@ -194,3 +194,31 @@ phase_error now runs trapezoidal at a 17th of the period, which stays as close t
 **ivlng passes at most 32 bits a port, and Verilator's shim at most 64.** A 33-bit output port hung ngspice, and a 108-bit Verilator port failed to compile in the shim. The wrapper keeps one input vector and splits the 108 output bits into four ports listed from bit 107 down, which fills the instance's output list as one vector would.
 
 **Icarus rejected a loop-indexed part-select of an array element on the left of an assignment, and its $isunknown gave a wrong answer on a concatenation wider than 64 bits.** The store words became generate blocks, and the testbench checks unknowns with an XOR reduction.
+
+### Closing the sequencer in the stock flow
+
+The stock flow is flow/run.sh with flow/config.mk and flow/sequencer.sdc: ORFS on ihp-sg13g2 with sg13g2_stdcell, CORNERS = slow fast, a 1 ns clock, 0.05 ns uncertainty and a 5% derate. Each attempt below was a full run of that script (or of the flow up to the clock tree, where it says so) on the working tree named, and its figures are the worst over both corners.
+
+**Attempt 1: the RTL of commit e467381 with the G5 repair, inputs 0.2 to 0.3 ns after the mean clock arrival at the registers.** Routed with no violation. Setup -0.37 ns at the slow corner (load_address to the restart registers through three gates), 270 endpoints short, and the input ports' fan-out (select to 53 copies, trigger to about 25 registers) cost up to 0.25 ns of buffers ahead of any gate. The trial of commit 4009686 recorded in the issue (-0.35 ns setup, -0.38 ns on the outputs against the ideal clock, -0.22 ns hold at fast) had failed the same way.
+
+**Attempt 2: inputs stated as the host drives them, from a register on the falling edge at the clock pin (0.6 to 0.8 ns after the rising edge there), outputs 0.7 ns from the mean clock arrival.** Up to the clock tree, setup -0.35 ns (the write refusal into the 52 write enables), hold -0.15 ns (the data sample at slow). Six clock-tree settings (buffer distance 60 and 100 um, clusters of 4 and 8, diameter 20 and 30 um, buf_8 alone, core utilisation 40, 55 and 70%) left 0.08 to 0.19 ns between launch and capture clock arrival and moved no path. Most of that is the derate itself: 5% of about 0.77 ns of insertion on each side, of which reconvergence credits only about 0.02 ns between registers on different branches.
+
+**Attempt 3: a write takes priority over a trigger, the accept decision is repeated in lanes with their own registers, and the store is read in AND-OR steps.** Up to the clock tree, -0.19 ns: synthesis shared the term trigger and no write across all 31 lanes and hold copies, so one gate drove them through a buffer tree.
+
+**Attempt 4: every input registered once, so every latency grows by one edge (routed).** Setup -0.100 ns (the first read step behind a select register with five loads), hold -0.085 ns on the input registers at slow, no routing violation. The combined repair after the tree skipped hold while setup was short.
+
+**Attempt 5: the word field predecoded in halves, the sampled data copied per waveform, hold copies for two select registers each, select registers for three read gates each, a hold-only repair after the tree, buf_8 in the tree (routed).** Setup -0.091 ns, where synthesis had merged the 15 last-drain-step copies into one gate driving all of them, and hold -0.108 ns, because the setup repair after global routing removed the hold padding. With the core at 70% instead of 55%, setup was -0.161 ns.
+
+**Attempt 6: a copy of drain[1] and of the finish register for each group of last drain steps, buf_8 in the tree with 250 um between buffers, the two long delay cells kept out of hold repair (routed).** With the core at 45%, setup -0.094 ns on a single endpoint (a word output register, placed toward its pin, behind an AND-OR gate and a wire buffer), hold +0.047 ns and no routing violation. At 55% the select input's 48 register copies sat behind a buffer tree and hold padding, and setup was -0.189 ns. The repair had refused every hold fix until the delay cells of 0.6 ns were kept out, because each of them broke the input registers' setup.
+
+**Attempt 7: attempt 6 with an extra hold-only repair, allowed to cost setup, after the tree and after global routing.** The padding went onto the input ports, ahead of the input registers that decode trigger, sleep and load_valid, and setup fell to -0.29 ns (45%) and -0.26 ns (40%). Both extra repairs were taken out again.
+
+**Attempt 8: repair aiming 0.1 ns above zero (SETUP_SLACK_MARGIN).** The repair grew the area by 2.3% and setup after routing was -0.140 ns, worse than without it.
+
+**Attempt 9: the write requests in groups of two words with ten lanes, and the settle count's zero test split between the input register and the sample.** Setup -0.132 ns at 45% and -0.064 ns at 50%, hold +0.052 and +0.060 ns.
+
+**Attempt 10: the write requests set while clearing, so each write enable is one AND gate, and the select copies loaded through one AND-OR gate each from a hold and a follow register and the other value of their bit.** Setup -0.081 ns at 45% and -0.080 ns at 50%, the worst endpoints now the input registers of trigger and the write requests.
+
+**Attempt 11: hold and follow registers for three select pairs each, twelve lanes, and a restart copy for each settled copy.** Setup -0.138 ns at 45% and -0.063 ns at 50%, hold +0.056 and +0.065 ns, no routing violation. This is the design in the repository, with the core at 50%.
+
+Across the last five attempts the worst setup path after routing lay between -0.06 and -0.14 ns and moved from one single-gate stage to another with the placement. Every such stage starts with about 0.6 ns spent before its gate at the slow corner: 0.30 to 0.35 ns of clock-to-output, 0.19 to 0.26 ns of setup, 0.05 ns of uncertainty and 0.05 to 0.08 ns of derate on the clock tree's 0.8 ns of insertion that reconvergence does not credit. An AND-OR gate with its wire then takes the rest. The row flow_setup stays open on the pending list with its best figure, -0.063 ns. Hold (+0.065 ns) and routing (no violation) are met.

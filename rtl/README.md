@@ -121,13 +121,29 @@ The result comes from `python3 -m scripts.logic_bench` on this RTL, which took a
 
 ## Timing run
 
-scripts/time_sequencer.sh synthesises the sequencer with Yosys onto the kit's slow standard-cell Liberty (1.08 V, 125 °C) and times it in OpenSTA at a 1 ns clock with a 5% derate (0.95 early, 1.05 late), 0.05 ns clock uncertainty, 0.2 ns input delays and 5 fF output loads. It is a pre-layout run with ideal clocks, ideal input drivers and no wire load, ahead of the stock flow. The figures below come from `scripts/time_sequencer.sh`, run from the project root on this RTL. It writes its full reports to build/timing.
+flow/run.sh takes the sequencer through the kit's stock OpenROAD flow (ORFS, found at $FLOW_HOME) on ihp-sg13g2 with sg13g2_stdcell, from synthesis to the routed and filled layout, and then times the routed layout with its extracted parasitics at both corners. flow/config.mk holds the flow's settings and flow/sequencer.sdc the constraints, each with its reason. Run it with `make flow`, which works in build/flow/run. The sign-off runs it as the bench flow, whose rows flow_setup, flow_hold and flow_routing hold the worst setup and hold slack over both corners at 0 or more and the router's violations at 0. The flow's own LVS (make lvs) fails as installed, so the script does not run it.
+
+| Setting | Value |
+|---|---|
+| Clock | 1 ns, with 0.05 ns of uncertainty for setup and for hold |
+| Corners | The slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty in every step (CORNERS = slow fast) |
+| Derate | 0.95 early and 1.05 late, on cells and nets |
+| Inputs | Driven by sg13g2_buf_4. Each changes 0.6 to 0.8 ns after the rising edge at the clock pin, as a host register on the falling edge drives it |
+| Outputs | 10 fF each. Each settles within 0.7 ns of the clock at the register nearest the mean clock arrival, which the sign-off's port helper names at each corner |
+| reset_n | A false path, because it is asserted asynchronously and released through the synchroniser |
+| Floorplan | 45% core utilisation, placement density 0.6, routing tracks on the cells' grid |
+| Clock tree | Clusters of eight sinks on sg13g2_buf_8, 250 um between buffers, balanced levels |
+| Repair | After the tree, against the constraints read again once the tree exists. The platform's footprint matching is lifted, and the delay cells dlygate4sd2 and dlygate4sd3 are not used |
+
+The figures below come from one run of flow/run.sh on this RTL and these settings, the last attempt in the design notes.
 
 | Figure | Result |
 |---|---|
-| Worst setup slack | +0.011 ns, from load_address[3] to the amplitude_cause register |
-| Worst recovery slack | +0.092 ns, from a reset release register to its group |
-| Worst hold slack | +0.197 ns |
-| Cells | 1816, of which 910 flip-flops, 57,536 um2 |
+| Worst setup slack over both corners | -0.063 ns, at the slow corner, behind one AND-OR gate and its wire |
+| Worst hold slack over both corners | +0.065 ns |
+| Routing violations | 0 |
+| Flip-flops | 1417, of 4211 cells |
+| Cell area | 101,539 um2, 60% of the core |
+| Run time | about 11 minutes on two threads |
 
-The margin is small. To keep every cycle to one multiplexer level or a few light gates, the design registers the select, the write refusal, busy, ready, the restart and the reset release in copies, so that no net in the netlist drives more than 11 loads apart from reset_n (46), the first synchroniser stage (23), the clock and the tie cell of the registers without reset. Each copy is a separate kept register, because synthesis would otherwise merge the copies back into one net.
+Setup is not met. Every register-to-register stage holds one AND-OR gate, one multiplexer or one AND gate behind a register with at most about five loads, and the select, busy, ready, hold, restart, write request and reset release registers are repeated in copies for that. Each copy is a separate kept register, because synthesis would otherwise merge the copies back into one net. At the slow corner about 0.6 ns of each cycle goes before the gate: the register's clock-to-output, the next register's setup, the uncertainty and the derate on the clock tree's 0.8 ns of insertion. The worst paths left after routing lie between -0.06 and -0.14 ns from one attempt to the next and move between stages with the placement. The design notes record every attempt.

@@ -1,0 +1,238 @@
+# cruxpulse datasheet
+
+cruxpulse is an XY pulse modulator hard macro in IHP SG13G2 for one transmon qubit. It turns a stored envelope into a shaped 4 to 8 GHz burst of at least -40 dBm peak into 50 ohm. Each of the I and Q paths holds a symmetric segmented envelope DAC of 11 current sub-DACs, whose 6-bit weights are the derivative of the wanted envelope. A SystemVerilog sequencer at 1 GHz enables one sub-DAC per clock edge and disables them in reverse order, so each path plays a 22-step staircase whose top level lasts one cycle. Passive mixers upconvert both paths, and a transformer sums them onto rf_out. A path carries 0.5 mA at full scale. The macro runs on sg13_lv devices and sleeps between gate sequences.
+
+```
+             segment_enable_i/q[10:0], weight[65:0]
+ sequencer ------------------------------> segment_driver x11 (vdd)
+ (logic, vddd)                                     | steering gates
+  amplitude_i -> amplitude_dac -> vbp_i -> envelope_dac (I) -> baseband_filter -> polarity switch -> mixer (I) --+
+  amplitude_q -> amplitude_dac -> vbp_q -> envelope_dac (Q) -> baseband_filter -> polarity switch -> mixer (Q) --+
+  power_down  -> bias -> ibias_i, ibias_q, analog_awake                                                          |
+  lo_ip, lo_in, lo_qp, lo_qn -> lo_buffer x4 (lo_enable) -> mixer gates                                          v
+                                       transformer (centre-tapped, k 0.7, Q 10) -> rf_out -> 50 ohm
+```
+
+Amplitude and axis are set apart. The amplitude codes set each path's reference line vbp, which takes tens of ns to move, so you write them between sequences and wait for the settle count. The axis of each pulse (X, Y, their negatives and the diagonals) comes from the path enables and polarities stored with each waveform, which switch within a cycle. Every unit source conducts all the time, steered to the output or to vss, so a pulse never disturbs vbp.
+
+## Pins
+
+### Macro
+
+The macro's logic inputs are driven from the sequencer on vddd and received on vdd. The segment drivers restore the levels of the segment enables and weights on vdd. In the testbenches the segment enables come through kit inverters (sg13g2_inv_1) on vddd, and the other logic inputs, which change only between pulses, through 3 kohm. Drive the segment enables from a cell at least that strong.
+
+| Pin | Direction | Domain | Meaning |
+|---|---|---|---|
+| vdd, vss | supply | analog | Analog supply and its ground |
+| lo_ip, lo_in, lo_qp, lo_qn | in | LO, AC-coupled | Quadrature LO, four sine phases at 0, 180, 90 and 270 degrees |
+| rf_out | out | analog | Drive burst into 50 ohm to vss, from the transformer's secondary |
+| power_down | in | from vddd | High puts the macro to sleep |
+| lo_enable | in | from vddd | Low parks every mixer switch on, for a static LO and away from pulses |
+| amplitude_i[5:0], amplitude_q[5:0] | in | from vddd | Reference DAC code of each path |
+| polarity_i, polarity_q | in | from vddd | High inverts the path's carrier |
+| segment_enable_i[10:0], segment_enable_q[10:0] | in | from vddd | One enable per sub-DAC of each path |
+| weight[65:0] | in | from vddd | Weight bit b of segment k at index 6k+b, shared by I and Q, static during a pulse |
+
+### Sequencer
+
+The sequencer runs on vddd and vssd. The testbenches tie vss and vssd together.
+
+| Pin | Direction | Meaning |
+|---|---|---|
+| clock | in | 1 GHz clock |
+| reset_n | in | Asynchronous reset, asserted low and released through a synchroniser |
+| trigger, select[1:0] | in | Play the selected waveform |
+| sleep | in | Request power-down |
+| load_valid, load_address[5:0], load_data[5:0] | in | Write one word |
+| busy | out | High from the edge after the accepting edge until the last segment is disabled |
+| ready | out | A trigger is accepted only while ready is high and busy is low |
+| trigger_error, load_error | out | Sticky flags for a refused trigger and a refused write |
+| segment_enable_i[10:0], segment_enable_q[10:0], weight[65:0] | out | To the macro |
+| amplitude_i[5:0], amplitude_q[5:0], polarity_i, polarity_q, lo_enable, power_down | out | To the macro |
+
+## Host interface
+
+The sequencer holds four waveforms, each of eleven 6-bit segment weights and one word of path enables and polarities, and the shared amplitude, control and settle registers. The host writes one word per clock through load_valid, load_address and load_data. Word n is load_address[3:0] of waveform load_address[5:4], and words 12 to 15 are shared whatever the waveform. Store a smaller rotation (a pi/2 pulse, say) as weights scaled by the same shape rather than as a new amplitude code, so that vbp does not have to move.
+
+| Word | Contents | Reset |
+|---|---|---|
+| 0 to 10 | Weight of segment n | 0 |
+| 11 | bit 0 enable_i, bit 1 enable_q, bit 2 polarity_i, bit 3 polarity_q | 0 |
+| 12 | amplitude_i | 0 |
+| 13 | amplitude_q | 0 |
+| 14 | bit 0 lo_enable. Writing bit 5 as 1 clears both error flags | 0 |
+| 15 | Settle count N, in units of 8 cycles (a count of 0 acts as 1) | 20 (160 cycles) |
+
+The host must keep these rules:
+
+- Every input is registered on the rising edge of clock, and the sequencer acts on it one edge later. Drive each input from a register on the falling edge of clock, so that it changes 0.6 to 0.8 ns after the rising edge at the clock pin. The stock flow closes the sequencer against that window.
+- A trigger sampled on edge 0 is accepted when ready is high and busy is low and no write and no sleep is sampled on the same edge. busy rises on edge 1, segment k of each enabled path is enabled on edge 4 + k and disabled on edge 25 - k, and busy falls on edge 25. The sequencer holds the select sampled with the trigger until busy falls. A refused trigger sets trigger_error two edges after its sampling edge.
+- A write lands three edges after its sampling edge. It is refused only while busy is high, and a refused write sets load_error two edges after its sampling edge.
+- ready drops one edge after the sampling edge of every write and returns three edges after it, so a trigger sampled on a write's edge or on either of the two edges after it is refused, and the third edge after a write is the first that can accept one.
+- ready is low while sleep is high. After the edge that samples sleep low, or an accepted amplitude write, it stays low for 8N cycles counted from the next edge. Another accepted amplitude write restarts the count, and a refused one leaves it running. Set N from the wake-up against the code (see Wake-up and the settle count).
+- Raise sleep only while busy is low. A pulse that plays when sleep rises plays to its end with the macro powered down.
+- The error clear is a write of word 14, so its bit 0 also sets lo_enable. Write bit 0 as the lo_enable you want to keep.
+- The clock must run while reset_n is released, because the store is cleared on the second and third edges after the release. After reset, power_down is high, ready is low and N is 20.
+
+The sequencer's user guide (Sequencer, sections Register map, Timing and Reset) gives every rule edge by edge, and its section Tests lists the checks that the sequencer's own testbenches make.
+
+The pulse testbench plays one complete host sequence on the whole circuit. After reset it writes both amplitudes at 63 and a settle count of 7 (56 cycles) while asleep, releases sleep, stores the raised cosine (weights 9 26 41 53 60 63 60 53 41 26 9) as an X waveform on I and a Y waveform on Q, and writes lo_enable high 16 cycles before it triggers X. Y is triggered 26 cycles after X.
+
+## Operating conditions
+
+| Condition | Range |
+|---|---|
+| Analog supply vdd | 1.08 to 1.32 V |
+| Logic supply vddd | 1.08 to 1.32 V, independent of vdd |
+| Temperature | -40 to 85 C |
+| LO drive | Four sine phases in quadrature, each from a 50 ohm source with 0.4 V open-circuit amplitude, 4 to 8 GHz |
+| Clock | 1 GHz |
+| Load | 50 ohm from rf_out to vss |
+
+The figures below are taken at three corners, unless a row names fewer. Slow process at -40 C stands in for the threshold rise of cold operation, and no claim is made at 3 K. The corners hold vddd equal to vdd. The sleep_current_far_logic row and two of the crossed corners below put vddd at the other end of its range.
+
+| Corner | Process | vdd and vddd | Temperature | Resistors, capacitors and HBTs |
+|---|---|---|---|---|
+| tt_1v20_25c | tt | 1.20 V | 25 C | typical |
+| ss_1v08_m40c | ss | 1.08 V | -40 C | worst case (wcs) |
+| ff_1v32_85c | ff | 1.32 V | 85 C | best case (bcs) |
+
+Each block's shortest testbench was also run once, outside CI, at corners that cross these ranges (`make crossed`, commit 2b1a238), and every row was met there. The crossed-corner results (Crossed corners, section Figures by corner) give the figures. The tightest were the mixer gate swing at 81.1 % of vdd (ss_1v08_85c, 8 GHz) and the peak output at -31.8 dBm (ff_1v32_85c with slow passives, 8 GHz).
+
+## Electrical characteristics
+
+The table holds every row of the specification's limits and the project's own rows, followed by figures that the testbenches print without a limit. The typical column is tt_1v20_25c. The worst column is the worst over tt_1v20_25c, ss_1v08_m40c and ff_1v32_85c, and over the LO frequencies and mismatch samples where the row has them. The margin is the worst figure's distance from the limit, negative when the limit is missed. The status is this table's reading of the worst figure against the limit. Only `SIGNOFF PASS`, the last line of `signoff run`, signs a configuration off, and the CI run of commit 2d51703 ended `SIGNOFF OPEN` with the sequencer's rows on the pending list.
+
+The source column says what was simulated. "extracted array" means that the testbench holds the extraction of the drawn I-path envelope DAC (with parallel units merged) in both paths, and every other block as a schematic with junction areas and estimated wire loads. "schematic" means that the testbench holds no array. "model" means the real-number SystemVerilog model, whose parameters come from block runs at the same corner on the extracted array.
+
+The figures of this table were typed from the README's results of the CI run of commit 2d51703 (`.ci/run` in a clean clone, which ran `signoff run` on both configurations). The analog circuits have not changed since that commit.
+
+<!-- electrical characteristics: typed from the README's results of the CI run of commit 2d51703, until python3 -m scripts.datasheet rewrites it from a whole run -->
+| Row | Limit | Typical | Worst, where | Margin | Source | Status |
+|---|---|---|---|---|---|---|
+| Peak output at full scale into 50 ohm, 4 / 5.6 / 8 GHz (peak_output) | at least -40 dBm | -31.4 / -29.8 / -28.7 dBm | -31.6 dBm, ss_1v08_m40c, 4 GHz | 8.4 dB | extracted array | met |
+| Wake-up to within 1% at code 63, LO static (wake_up) | at most 200 ns | 38.1 ns | 45.1 ns, ff_1v32_85c | 155 ns | extracted array | met |
+| Sleep current, LO static, logic excluded (sleep_current) | at most 20 uA | 0.043 uA | 2.46 uA, ff_1v32_85c | 17.5 uA | extracted array | met |
+| Envelope step error under mismatch, parked (step_error) | at most 2 % | 30 mismatch samples | 0.250 %, sample 12 | 1.75 % | extracted array | met |
+| Carrier phase error, 4 / 5.6 / 8 GHz (phase_error) | at most 5 deg | 1.11 / 1.21 / 0.69 deg | 1.56 deg, ff_1v32_85c, 5.6 GHz | 3.44 deg | extracted array | met |
+| Output spectral density 250 MHz below the LO for the 22 ns raised cosine, under the peak (sideband_density) | at least 30 dB | 57.2 dB | 56.4 dB, ff_1v32_85c | 26.4 dB | model | met |
+| Analog active power, X and Y pi pulses at 5.6 GHz (active_power) | at most 10 mW | 6.49 mW | 6.49 mW, tt_1v20_25c only | 3.51 mW | extracted array | met |
+| Model against transistors on peak output at full scale, 5.6 GHz (model_agreement) | at most 0.5 dB | 0.02 dB | 0.12 dB, ff_1v32_85c | 0.38 dB | model against extracted array | met |
+| Analog active power, stretch (active_power_stretch) | at most 4 mW | 6.49 mW | 6.49 mW, tt_1v20_25c only | -2.49 mW | extracted array | missed (stretch) |
+| Carrier phase error, stretch, 4 / 5.6 / 8 GHz (phase_error_stretch) | at most 2 deg | 1.11 / 1.21 / 0.69 deg | 1.56 deg, ff_1v32_85c, 5.6 GHz | 0.44 deg | extracted array | met (stretch) |
+| Whole circuit at typical, shape error of the raised-cosine X then Y pair (pulse_typical) | at most 5 % | 2.23 % | 2.23 %, tt_1v20_25c only | 2.77 % | extracted array | met |
+| Whole circuit at every corner, shape error of the X then Y pair (pulse_corners) | at most 5 % | 2.23 % | 2.61 %, ff_1v32_85c | 2.39 % | extracted array | met |
+| Bias start-up from a supply ramp and from power-down release (bias_startup) | at most 200 ns | 107.5 ns | 111.0 ns, ff_1v32_85c | 89 ns | schematic | met |
+| LO chain start-up from power-down release, 4 / 8 GHz (lo_startup) | at most 200 ns | 3.6 / 6.3 ns | 9.2 ns, ss_1v08_m40c, 8 GHz | 191 ns | schematic | met |
+| LO feedback stage phase margin, input / driver loop (lo_stability) | at least 60 deg | 85.3 / 121.3 deg | 81.5 deg, ss_1v08_m40c | 21.5 deg | schematic | met |
+| Sequencer self-checking bench, failed checks (logic_bench) | at most 0 count | not run | not run | not run | none | pending, the self-checking bench around the model is not built yet |
+| Sequencer reset test, unknown outputs (logic_reset) | at most 0 count | not run | not run | not run | none | pending, the reset test is a project test for now, and its command bench is not built yet |
+| Sequencer setup slack after the stock flow (flow_setup) | at least 0 ns | not run | not run | not run | none | pending, the stock OpenROAD flow of the sequencer is not run yet |
+| Sequencer hold slack after the stock flow (flow_hold) | at least 0 ns | not run | not run | not run | none | pending, the stock OpenROAD flow of the sequencer is not run yet |
+| Sequencer routing violations (flow_routing) | at most 0 count | not run | not run | not run | none | pending, the stock OpenROAD flow of the sequencer is not run yet |
+| Parked mixer gate in % of vdd, LO static and lo_enable low (mixer_gate_parked, project row) | at least 90 % | 97.7 % | 97.0 %, ss_1v08_m40c | 7.0 % | extracted array | met |
+| Sleep current with logic levels from the far end of the logic supply (sleep_current_far_logic, project row) | at most 20 uA | 0.043 uA | 2.46 uA, ff_1v32_85c | 17.5 uA | extracted array | met |
+| Awake current that code 63 adds over code 0, LO static (awake_current, project row) | at least 900 uA | 1,215 uA | 1,136 uA, ss_1v08_m40c | 236 uA | extracted array | met |
+| Least unit source headroom, Vsd minus Vdsat, LO running, 4 / 5.6 / 8 GHz (unit_headroom, project row) | at least 0.05 V | 0.488 V | 0.295 V, ss_1v08_m40c, 8 GHz | 0.245 V | extracted array | met |
+| Polarity switch drop, LO running, 4 / 5.6 / 8 GHz (polarity_switch_drop, project row) | at most 0.1 V | 0.009 V | 0.013 V, ss_1v08_m40c, 8 GHz | 0.087 V | extracted array | met |
+| Nominal envelope step error with the LO running, 5.6 GHz (step_error_nominal, project row) | at most 2 % | 0.045 % | 0.081 %, ss_1v08_m40c, 5.6 GHz | 1.92 % | extracted array | met |
+| Mixer gate swing in % of vdd, 4 / 5.6 / 8 GHz (lo_gate_swing, project row) | at least 80 % | 102 / 103 / 97 % | 91.9 %, ss_1v08_m40c, 8 GHz | 11.9 % | schematic | met |
+| I to Q gate phase under mismatch, 8 GHz (quadrature_phase_mismatch, project row) | at most 5 deg | 30 mismatch samples | 4.05 deg, sample 10 | 0.95 deg | schematic | met |
+| Baseband pole, mixer parked (baseband_pole, project row) | 0.3 to 0.7 GHz | 0.391 GHz | 0.324 GHz, ss_1v08_m40c | 0.024 GHz | extracted array | met |
+| Carrier lead of Y over X in the pulse testbench (pulse prints y_lead_deg) | none | 89.8 deg | 89.8 to 91.1 deg over the corners | no limit | extracted array | printed |
+| Wake-up to within 1% at code 16 (wake_up prints wake_code16_ns) | none | 53.8 ns | 67.0 ns, ss_1v08_m40c | no limit | extracted array | printed |
+| Wake-up to within 1% at code 8 (wake_up prints wake_code8_ns) | none | 84.1 ns | 102.9 ns, ss_1v08_m40c | no limit | extracted array | printed |
+| LO leakage in the pulse testbench against the smaller pulse peak (pulse prints leakage_dbc) | none | -32.2 dBc | -30.5 dBc, ff_1v32_85c | no limit | extracted array | printed |
+| Baseband pole with the LO switching at 5.6 GHz, taken by the model (model prints switching_pole_ghz) | none | 0.341 GHz | 0.239 GHz, ss_1v08_m40c | no limit | schematic with a DC current for the DAC | printed |
+<!-- end of electrical characteristics -->
+
+The mixer gate swing is taken from the lowest to the highest gate voltage, so it exceeds 100 % of vdd where the gate overshoots the rails. The drawn array alone (the envelope_dac configuration's array_step_error row, 30 mismatch samples) gives a worst step error of 0.253 % (sample 12) in the same CI run, and that configuration ended `SIGNOFF PASS`.
+
+### Output power against LO frequency
+
+![Peak output at full scale against LO frequency at each corner](datasheet_peak_output.png)
+
+The lines are the model's peak output from 4 to 8 GHz (the weaker of the I and Q paths, from the model sweeps of `make sweeps`), and the circles are the transistor figures of the peak_output testbench at 4, 5.6 and 8 GHz. Each path is taken at full scale (amplitude 63, every weight 63) with the other path disabled. The plot's title and the table in Plots and their runs name the runs.
+
+### Pulse shape
+
+![The raised-cosine X then Y pair on the whole circuit at tt_1v20_25c](datasheet_pulse.png)
+
+The pulse testbench plays the raised cosine as an X pulse and then as a Y pulse at 5.6 GHz, with the sequencer co-simulated. The envelope is demodulated against the LO after the leakage measured before the first pulse is subtracted, and the dashed curves are the fitted ideal 22 ns raised cosines. The shape error is the rms difference in % of the fitted peak, the worse of the two pulses.
+
+### Wake-up and the settle count
+
+The wake_up testbench releases power_down with lo_enable low and measures the time until the baseband current stays within 1 % of its final value. It runs at codes 63, 16 and 8 only. The table gives code 63 in the wake_up row and codes 16 and 8 in two printed rows, and the slow corner is the worst at the low codes.
+
+Set the settle count so that 8N cycles cover the worst wake-up at the lowest code of the sequence, because ready then rises only once the output has settled. From the CI run of commit 2d51703, N of 6 (48 ns) covers code 63 and N of 9 (72 ns) covers code 16. N of 13 (104 ns) covers code 8 with only 1.1 ns to spare, so take 14 or more there. The default of 20 (160 ns) covers all three. The amplitude DAC slews and settles more slowly as the code falls. Codes 1 to 7 were not measured and will take longer than code 8. The codes between the measured ones were not measured either, and are expected to fall between their neighbours' figures. The settling after an amplitude write while the macro is awake was not measured, although the same settle count applies to it.
+
+### Amplitude DAC transfer
+
+![Amplitude DAC transfer at each corner](datasheet_amplitude_transfer.png)
+
+The plot takes the path currents at codes 8, 16, 32 and 63 from the model bench's block run of each path at each corner, against the code 63 current (given in the legend). The wake_up testbench prints the same transfer on the whole macro, and the CI run of commit 2d51703 gives 0.516 to 0.519, 0.260 to 0.264 and 0.131 to 0.134 of the code 63 current at codes 32, 16 and 8 over the three corners, where the ideal is 0.508, 0.254 and 0.127. The block runs agree with those figures within 0.002. The design notes (Design notes, section Envelope DAC) trace the excess at low codes to drain-induced barrier lowering in the unit sources. No other code was measured.
+
+### LO leakage and lo_enable
+
+With lo_enable high the LO reaches rf_out through the mixers. The pulse testbench measures this leakage before the first pulse, and its printed row gives it in dBc against the smaller pulse peak. At about 30 dB under a full-scale pulse it would drive the qubit between pulses. This macro has no leakage nulling, so the host must keep lo_enable low away from pulses, which parks every mixer switch on and keeps the LO off the mixer gates. The leakage with lo_enable low was not measured.
+
+Parking costs an LO start before each pulse or each train of back-to-back pulses. The lo_startup row gives the LO chain's start-up from power-down release until the mixer gate's duty cycle is within 45 to 55 %, which is under 10 ns at every corner. Write lo_enable high at least 9 cycles before the trigger, so that it lands 10 ns before the first segment enable. The pulse testbench writes it 16 cycles ahead, and that is the only lead that was simulated on the whole circuit. The start of a parked chain from lo_enable alone, with the macro awake, is not a row of its own. Write lo_enable low after busy falls on the last pulse.
+
+### Sideband spectrum
+
+![Energy spectral density of the raised cosine around the LO](datasheet_sideband.png)
+
+The sideband_density row is a model row. The model bench plays the raised cosine through the sequencer as an X and as a Y pulse at 5.6 GHz, subtracts the leakage measured before the pulse, and takes the energy spectral density of each record. The row is the smaller peak-to-density ratio 250 MHz below the LO (marked). The plot shows at each corner the model's pulse with the smaller ratio, which is the row's figure, and for comparison the X pulse cut from the pulse testbench's transistor record at tt_1v20_25c, halfway to the Y pulse. In the runs that the plot names, the transistor record reads 51.6 dB at 250 MHz below the LO against the model's 57.2 dB, and further from the LO its density stays 40 to 65 dB under the peak where the model's falls lower. Only the model figure is judged, and the difference was not traced.
+
+### Carrier phase error
+
+The phase_error testbench holds eight static states (I+ and I- at 1:0, Q+ and Q- at 0:1, and four at 1:1) and a ninth at zero code for the leakage, which is subtracted, at 4, 5.6 and 8 GHz. The error is the largest difference of any state's phase from its ideal angle against the I+ state. Without mismatch it meets the 5 degree limit and the 2 degree stretch at every corner (the phase_error and phase_error_stretch rows). The printed row of the pulse testbench gives the lead of the Y pulse's carrier over the X pulse's on the whole circuit. The quadrature_phase_mismatch row gives the I to Q gate phase of the LO chains alone under mismatch at 8 GHz.
+
+### Carrier phase error under mismatch
+
+`make phase-mismatch` (outside CI, on commit f34a411, whose circuits are those of the CI run above) ran the phase_error testbench at 8 GHz with 30 fixed-seed mismatch samples at tt_1v20_25c and ss_1v08_m40c. The page "Carrier phase error under mismatch" in doc/ gives every sample.
+
+| Corner | Nominal | Least | Median | Largest | Samples above 5 deg |
+|---|---|---|---|---|---|
+| tt_1v20_25c | 0.69 deg | 0.98 deg | 2.64 deg | 7.89 deg | 3 of 30 |
+| ss_1v08_m40c | 0.70 deg | 1.30 deg | 2.36 deg | 8.76 deg | 4 of 30 |
+
+Under mismatch the carrier phase error misses the specification's 5 deg in 3 of 30 samples at tt_1v20_25c and 4 of 30 at ss_1v08_m40c, the same seeds at both corners. The misses come from the spread of the I path's full scale against the Q path's (about 9% sigma in the testbench's gain_imbalance_pct), which turns the four states at 1:1 away from 45 degrees, not from the LO quadrature, which stays within 3.7 deg. The nominal figure is within the limit at every corner. The row stays open on the pending list, and its repair is not made yet.
+
+## Drawn array
+
+![The drawn I-path envelope DAC](envelope_dac_layout.png)
+
+The I-path envelope_dac (11 sub-DACs of 63 common-centroid units, their steering pairs, the polarity switch and a ring of dummies) is drawn by one Magic script from the kit's device generators. It is 144.9 by 184.8 um (26,782 um2). In the CI run of commit 2d51703 it is clean in the kit's KLayout DRC and matches its schematic in the sign-off's LVS. The same cell serves the Q path. scripts/plot_layout.py draws the plot from the GDS that `make layout` writes. No other block is drawn, so the macro's outline, pin placement and total area are not defined yet.
+
+## What was not measured
+
+- Noise. No noise analysis was run, and ngspice's devices are silent in transient, so the output noise floor and the LO chain's added phase noise are unknown.
+- The sequencer's stock flow (slack after routing and routing violations), its self-checking bench with the model and its reset test as a sign-off bench, which stood on the pending list in the CI run of commit 2d51703. The sequencer's user guide (Sequencer, section Timing run) gives a pre-layout timing run only.
+- The logic supply's power. Every power and current figure is of vdd alone.
+- Wake-up at codes other than 63, 16 and 8, and settling after an amplitude write while awake.
+- LO leakage with lo_enable low, and the time that a parked LO chain takes to start once lo_enable rises while the macro is awake. The pulse testbench plays that start once, 16 cycles ahead of the trigger, but does not time it.
+- LO drive other than 0.4 V open-circuit amplitude from 50 ohm, and LO phases with amplitude or phase error at the pins.
+- Mismatch on the peak output, the pulse shape and the carrier phase (the last is being run). Mismatch was simulated for the step error and the I to Q gate phase only.
+- The output spectrum on transistors as a row. The sideband density is judged on the model alone.
+- Harmonics at rf_out, the return loss of rf_out, and any load other than 50 ohm.
+- The transformer as a drawn part. It is a lumped model with coupling 0.7 and Q of 10.
+- Operation below -40 C. Slow process at -40 C stands in for cold operation, and no claim is made at 3 K.
+- Supply ramps other than the bias_startup testbench's, and supply noise or IR drop on the macro's rails.
+
+## Plots and their runs
+
+`python3 -m scripts.datasheet` draws the four plots whose names begin with datasheet_ and rewrites the table of electrical characteristics. Give it the folder of a whole `signoff run signoff/cruxpulse.toml` (build/signoff/cruxpulse), or several folders of `signoff sim` runs that together hold every row and record it reads. It stops with an error, and writes nothing, when a row, a figure or a record is missing or cannot be read, or when two folders hold the same figure. With `--only plots` it draws the plots alone from the runs of single benches, and with `--only table` it rewrites the table alone. To regenerate both from a whole run, run it from the project's root.
+
+    python3 -m scripts.datasheet build/signoff/cruxpulse --label "CI run of commit COMMIT"
+
+The plots on this page were drawn with `--only plots` from `signoff sim` runs of single benches on the working tree after commit e467381, whose analog circuits are those of commit 2d51703. They are not from the CI run that the table gives. The table below is written by the generator and names the folder of each plot's inputs.
+
+<!-- plot sources: generated by python3 -m scripts.datasheet from build/datasheet_dev/pulse_tt_1v20_25c build/datasheet_dev/peak_output_tt_1v20_25c build/datasheet_dev/peak_output_ss_1v08_m40c build/datasheet_dev/peak_output_ff_1v32_85c build/datasheet_dev/model_tt_1v20_25c build/datasheet_dev/model_ss_1v08_m40c build/datasheet_dev/model_ff_1v32_85c (signoff sim runs in build/datasheet_dev after commit e467381); do not edit -->
+| Plot | Drawn from |
+|---|---|
+| datasheet_pulse.png | the pulse testbench's record at tt_1v20_25c in build/datasheet_dev/pulse_tt_1v20_25c |
+| datasheet_peak_output.png | the peak_output figures in build/datasheet_dev/peak_output_ff_1v32_85c, build/datasheet_dev/peak_output_ss_1v08_m40c, build/datasheet_dev/peak_output_tt_1v20_25c, and the model's sweep in doc/model_sweeps.md (make sweeps, commit b892b33) |
+| datasheet_amplitude_transfer.png | the model bench's block runs (model_parameters.txt) in build/datasheet_dev/model_ff_1v32_85c, build/datasheet_dev/model_ss_1v08_m40c, build/datasheet_dev/model_tt_1v20_25c |
+| datasheet_sideband.png | the model's X or Y pulse record (pulse_x.txt or pulse_y.txt, the one with the smaller rejection) in build/datasheet_dev/model_ff_1v32_85c, build/datasheet_dev/model_ss_1v08_m40c, build/datasheet_dev/model_tt_1v20_25c, and the X pulse of the pulse testbench's record at tt_1v20_25c, cut at 105.2 ns, halfway to the Y pulse |
+<!-- end of plot sources -->
