@@ -240,12 +240,12 @@ To close timing at 1 GHz in the stock flow, the sequencer's plan changed: every 
    * - H1
      - high
      - The plan's rule of one multiplexer or two light gates per cycle does not close at the slow corner. With 0.05 ns uncertainty, 0.08 ns of skew and derate, a 0.19 to 0.26 ns setup and a 1.05 derate, 0.58 to 0.65 ns remain for clock-to-output and logic, so a write enable copy at three loads into a 0.33 ns multiplexer, or a lane decision of two AND-OR gates, misses by 0.06 to 0.18 ns before wire delay.
-     - Every stage is one AND-OR gate or one multiplexer after a register with at most about five loads: the select registers keep both values of each bit and drive three AND-OR inputs each, the hold copies two select registers each, the sampled write data has a copy per waveform, and the word field is predecoded in halves on the way in. The stock flow's results decide, and the design notes record each attempt.
+     - Partly repaired. Every stage is one AND-OR gate, one multiplexer or one AND gate behind a register with at most about five loads: the select registers keep both values of each bit, are loaded through one AND-OR gate from a hold and a follow register, and drive three read gates each; the write requests are set while clearing, so that each write enable is one AND gate; the sampled write data has a copy per waveform; the word field is predecoded in halves on the way in. After routing, setup still misses by 0.063 ns at best, behind one AND-OR gate and its wire, and the row stays open on the pending list. The design notes record eleven attempts.
      - Row flow_setup, the worst setup slack of the routed sequencer over the slow and fast corners.
    * - H2
      - medium
      - An input may change 0.6 ns after the rising edge at the clock pin, while the registers see that edge about 0.85 ns after it at the slow corner, so the input registers miss hold by about 0.3 ns without padding. The fast corner passes, so a repair at the fast corner alone inserts nothing.
-     - The flow repairs hold at both corners. Its combined repair skipped hold while any setup path was short, so the script's step after the clock tree repairs hold on its own, which pads the input registers with a few buffers.
+     - The flow repairs hold at both corners. Its repair had refused every hold fix because it reached for the kit's 0.6 ns delay cells, which broke the input registers' setup, so the flow keeps those cells out and the repair pads the input registers with buffers.
      - Row flow_hold, the worst hold slack of the routed sequencer over both corners.
    * - H3
      - medium

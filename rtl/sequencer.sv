@@ -86,7 +86,7 @@ module sequencer (
     // two restart copies, lanes 8 to 11 the other restart copies.
     localparam int RESTART_LANE_FIRST = 7;
 
-    // Reset release groups of at most 11 registers
+    // Reset release groups of 11 registers, 12 where a pair of copies shares a group
     localparam int LEAF = 11;
     localparam int INPUT_REGISTERS = TRIGGER_COPIES + 1 + VALID_COPIES + QUIET_COPIES + SLEEP_COPIES
                                      + 2 * LOW_INPUTS + 2 * HIGH_INPUTS + 8 + WAVEFORMS

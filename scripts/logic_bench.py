@@ -2,12 +2,11 @@
 
 import os
 import re
-import subprocess
 import sys
 from pathlib import Path
 
 from scripts import model_parameters
-from scripts.model_run import include_text
+from scripts.model_run import ModelError, include_text, run_command
 
 ROOT = Path(__file__).resolve().parent.parent
 IVERILOG = os.environ.get("IVERILOG", "/usr/local/bin/iverilog")
@@ -78,12 +77,10 @@ def reset_unknown_outputs(text, source):
 
 
 def run(command, log_path, what):
-    result = subprocess.run(command, stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
-    Path(log_path).write_text(result.stdout)
-    if result.returncode != 0:
-        tail = "\n".join(result.stdout.strip().split("\n")[-5:])
-        raise BenchError(f"{what} failed with exit code {result.returncode} (log {log_path}):\n{tail}")
-    return result.stdout
+    try:
+        return run_command(command, log_path, what)
+    except ModelError as error:
+        raise BenchError(str(error)) from None
 
 
 def simulate(work, top):

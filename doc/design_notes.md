@@ -124,7 +124,7 @@ The remaining I-/I+ of 1.024 at ss_1v08_m40c is left by the filter, which still 
 
 **ngspice lowered trtol to 1 for the whole pulse testbench.** Any deck with XSPICE devices gets trtol 1, which doubled the testbench's timepoints. xtrtol restores a larger value. With xtrtol 7, both settings were run once at tt_1v20_25c on commit 206b309: 20.3 CPU-minutes against 41.3, a shape error of 1.932 % against 1.892 %, a peak of 5.93 against 5.99 mV, a Y lead of 89.8 against 90.0 degrees and 4.98 against 4.96 mW.
 
-**The pulse testbench still took 21.5 CPU-minutes a corner.** With unbounded steps and xtrtol 7, about a quarter of the timepoints were rejected at tt_1v20_25c, and reltol 2e-3 alone moved the peak by 1.6% and the Y lead by 0.7 degrees. abstol 1e-10 with vntol 1e-5 saved nothing. The testbench now holds its step to a 21st of the LO period with reltol 2e-3 and xtrtol 14, like the other testbenches with the LO running. A held step also pays for every ns before the LO starts, so the host programs a 56-cycle settle count and the LO starts at 62 ns instead of 93 ns, and the record ends 28.5 ns after the Y trigger's accepting edge. The three corners then took 15.4, 15.2 and 14.6 CPU-minutes (tt_1v20_25c, ss_1v08_m40c, ff_1v32_85c, each beside four or five other runs on the machine) with shape errors of 2.19, 1.71 and 2.55 %, against 2.17 % at tt with the unbounded steps on the same timeline. Steps held to 7 ps on the old timeline gave 2.18 % and a peak 0.7% above the unbounded run's. In the phase testbench the held step came closer to a tight run.
+**The pulse testbench still took 21.5 CPU-minutes a corner.** With unbounded steps and xtrtol 7, about a quarter of the timepoints were rejected at tt_1v20_25c, and reltol 2e-3 alone moved the peak by 1.6% and the Y lead by 0.7 degrees. abstol 1e-10 with vntol 1e-5 saved nothing. The testbench now holds its step to a 21st of the LO period with reltol 2e-3 and xtrtol 14, like the other testbenches with the LO running. A held step also pays for every ns before the LO starts, so the host programs a 56-cycle settle count and the LO starts at 62 ns instead of 93 ns, and the record ends 28.5 ns after the Y trigger's sampling edge, 3.5 ns after the Y pulse's last disable since the inputs are registered. The three corners then took 15.4, 15.2 and 14.6 CPU-minutes (tt_1v20_25c, ss_1v08_m40c, ff_1v32_85c, each beside four or five other runs on the machine) with shape errors of 2.19, 1.71 and 2.55 %, against 2.17 % at tt with the unbounded steps on the same timeline. Steps held to 7 ps on the old timeline gave 2.18 % and a peak 0.7% above the unbounded run's. In the phase testbench the held step came closer to a tight run.
 
 **Phase states of 3.5 ns read the previous state's tail.** With each state cut from 5 ns to 3.5 ns, the path switched off one state before still carried about 5% of its current when the next window opened (the baseband filter's time constant is near 0.6 ns), and the phase error at tt_1v20_25c and 8 GHz read 2.6 degrees against 0.97. The states stay at 5 ns.
 
@@ -183,7 +183,7 @@ phase_error now runs trapezoidal at a 17th of the period, which stays as close t
 
 **The write-refusal path (accept to 52 enables) was about -0.6 ns.** Refusal was registered in copies, so writes landed two edges after their sampling edge (three since the inputs are registered, below), and ready drops for two cycles after each write.
 
-**One synchronised reset to about 820 flops gave -24 ns of recovery slack.** Release registers now drive at most 11 loads each, and the data pipeline has no reset. A three-stage release then lost the host's amplitude write on the third edge, which led to a replicated second synchroniser stage.
+**One synchronised reset to about 820 flops gave -24 ns of recovery slack.** Release registers now drive 11 or 12 loads each, and the data pipeline has no reset. A three-stage release then lost the host's amplitude write on the third edge, which led to a replicated second synchroniser stage.
 
 **Synthesis merged the duplicated registers.** `(* keep *)` on the register alone did not hold. It now sits on one always_ff block per copy.
 

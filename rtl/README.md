@@ -53,7 +53,7 @@ A trigger sampled with sleep high is refused, even on the edge that first sample
 
 ## Reset
 
-reset_n resets every control register at once, without a clock. The input registers reset to an idle host, asleep, with no trigger, no write and select 0. The release passes through a two-flop synchroniser whose second stage is repeated as one release register per group of at most 11 registers. The input registers are released with the other control registers, so they first sample the inputs on the third rising edge after reset_n rises, and the logic acts on those inputs one edge later. Requests on the first two edges are ignored. The store, the write data and the read pipeline have no reset. Instead, every waveform word is written with zero on the second and third edges after reset_n rises, so the clock must run during the release. The word output register, which drives weight and the polarities, is released one edge later from a third stage, and first loads on the fourth edge, from the cleared store. A reset pulse of any length, even one shorter than a clock period with no edge inside it, therefore never shows the old words. After reset, power_down is high, ready is low, every other output is low, and the settle count is 20.
+reset_n resets every control register at once, without a clock. The input registers reset to an idle host, asleep, with no trigger, no write and select 0. The release passes through a two-flop synchroniser whose second stage is repeated as one release register per group of 11 registers (12 for three groups). The input registers are released with the other control registers, so they first sample the inputs on the third rising edge after reset_n rises, and the logic acts on those inputs one edge later. Requests on the first two edges are ignored. The store, the write data and the read pipeline have no reset. Instead, every waveform word is written with zero on the second and third edges after reset_n rises, so the clock must run during the release. The word output register, which drives weight and the polarities, is released one edge later from a third stage, and first loads on the fourth edge, from the cleared store. A reset pulse of any length, even one shorter than a clock period with no edge inside it, therefore never shows the old words. After reset, power_down is high, ready is low, every other output is low, and the settle count is 20.
 
 ## Co-simulation in ngspice
 
@@ -135,7 +135,7 @@ flow/run.sh takes the sequencer through the kit's stock OpenROAD flow (ORFS, fou
 | Clock tree | Clusters of eight sinks on sg13g2_buf_8, 250 um between buffers, balanced levels |
 | Repair | After the tree, against the constraints read again once the tree exists. The platform's footprint matching is lifted, and the delay cells dlygate4sd2 and dlygate4sd3 are not used |
 
-The figures below come from one run of flow/run.sh on this RTL and these settings, the last attempt in the design notes.
+The figures below come from one run of flow/run.sh on this RTL and these settings, the last attempt in the design notes, and the flow bench of the CI run of commit abe7151 gave the same slacks and routing.
 
 | Figure | Result |
 |---|---|
