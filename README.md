@@ -82,6 +82,8 @@ The plot is drawn by scripts/plot_pulse.py from the pulse testbench's record of 
 
 Rows that are not met at every corner, and every part not built yet, are listed in signoff/pending with their reasons. Only `SIGNOFF PASS`, the last line of a `signoff run`, is signed off. The current state of the macro's configuration is `SIGNOFF OPEN`.
 
+`signoff run --release` was run once on each configuration, in the same clean clone of commit abe7151 after its CI run. `signoff run signoff/envelope_dac.toml --release` ends `SIGNOFF PASS`. `signoff run signoff/cruxpulse.toml --release` ends `SIGNOFF FAIL`, with 26 of 27 spec items passed and all three faults caught, because at a release an open item fails, and flow_setup (-0.063 ns) is open. No release of the macro can be cut until the sequencer's setup is met.
+
 ![The drawn I-path envelope DAC](doc/envelope_dac_layout.png)
 
 The layout plot is drawn by scripts/plot_layout.py from the GDS that `make layout` writes, on axes in um. The array is 144.9 by 184.8 um (26,782 um2).
