@@ -231,6 +231,17 @@ def parse_where(text, source):
     return corner, at, sample
 
 
+def finite_number(text, what):
+    """Read a figure that must be a finite number."""
+    try:
+        value = float(text)
+    except ValueError:
+        raise DatasheetError(f"{what} is not a number: {text[:40]!r}") from None
+    if not math.isfinite(value):
+        raise DatasheetError(f"{what} is not finite: {text[:40]!r}")
+    return value
+
+
 def read_values(folder):
     path = Path(folder) / "spec" / "values.csv"
     try:
@@ -248,12 +259,7 @@ def read_values(folder):
         if len(line) != len(VALUES_HEADER):
             raise DatasheetError(f"{source}: expected {len(VALUES_HEADER)} fields, found {len(line)}")
         row, where, text, unit, _ = line
-        try:
-            value = float(text)
-        except ValueError:
-            raise DatasheetError(f"{source}: figure of {row} is not a number: {text[:40]!r}")
-        if not math.isfinite(value):
-            raise DatasheetError(f"{source}: figure of {row} is not finite: {text[:40]!r}")
+        value = finite_number(text, f"{source}: figure of {row}")
         corner, at, sample = parse_where(where, source)
         values.append(Value(row, corner, at, sample, value, unit, Path(folder)))
     return values
@@ -462,14 +468,7 @@ def read_printed(point_folder, name):
         raise DatasheetError(f"{point_folder} prints no {name} in {' or '.join(LOGS)}")
     if len(found) > 1:
         raise DatasheetError(f"{point_folder} prints {name} more than once, as {', '.join(sorted(found))}")
-    text = found.pop()
-    try:
-        value = float(text)
-    except ValueError:
-        raise DatasheetError(f"{point_folder}: {name} is not a number: {text[:40]!r}")
-    if not math.isfinite(value):
-        raise DatasheetError(f"{point_folder}: {name} is not finite: {text[:40]!r}")
-    return value
+    return finite_number(found.pop(), f"{point_folder}: {name}")
 
 
 def run_folder(folders, bench, point):
