@@ -43,7 +43,7 @@ xlowest vdd 0 lo_ip lo_in lo_qp lo_qn rf_lowest power_down lo_enable polarity po
 * baseband current as the drop across each path's filter resistor
 * Steps of up to 0.5 ns read the wake-up within 1.4 ns of 0.2 ns steps, in about half the
 * time; 1 ns steps were 3.7 ns off at tt_1v20_25c.
-.tran 0.2n 400n 0 0.5n
+.tran 0.2n 300n 0 0.5n
 .save v(xfull.xcore.xpath_i.dac_out) v(xfull.xcore.xpath_i.filtered)
 + v(xfull.xcore.xpath_q.dac_out) v(xfull.xcore.xpath_q.filtered)
 + v(xlow.xcore.xpath_i.dac_out) v(xlow.xcore.xpath_i.filtered)
@@ -55,9 +55,9 @@ xlowest vdd 0 lo_ip lo_in lo_qp lo_qn rf_lowest power_down lo_enable polarity po
 .control
 run
 
-* settle time: last time the current is more than 1% from its mean over 370 to 395 ns
-* A code whose mean still moves by more than 0.1% from 320-345 ns to 370-395 ns has not
-* settled inside the run, so its figure is the whole run after release, 394.95 ns.
+* settle time: last time the current is more than 1% from its mean over 270 to 295 ns
+* A code whose mean still moves by more than 0.1% from 220-245 ns to 270-295 ns has not
+* settled inside the run, so its figure is the whole run after release, 294.95 ns.
 let code63 = v(xfull.xcore.xpath_i.dac_out) - v(xfull.xcore.xpath_i.filtered)
 let code32 = v(xfull.xcore.xpath_q.dac_out) - v(xfull.xcore.xpath_q.filtered)
 let code16 = v(xlow.xcore.xpath_i.dac_out) - v(xlow.xcore.xpath_i.filtered)
@@ -66,15 +66,15 @@ let code1 = v(xlowest.xcore.xpath_i.dac_out) - v(xlowest.xcore.xpath_i.filtered)
 let code2 = v(xlowest.xcore.xpath_q.dac_out) - v(xlowest.xcore.xpath_q.filtered)
 let wake_ns = 0
 foreach code 63 32 16 8 2 1
-  meas tran final_code$code avg code$code from=370n to=395n
-  meas tran early_code$code avg code$code from=320n to=345n
+  meas tran final_code$code avg code$code from=270n to=295n
+  meas tran early_code$code avg code$code from=220n to=245n
   let deviation = abs(code$code/final_code$code - 1)
   meas tran settled_code$code when deviation=0.01 cross=last
   let wake_this = (settled_code$code - 5.05e-9)*1e9
   let drift = 100*abs(early_code$code/final_code$code - 1)
   if drift > 0.1
     echo "code $code still moves by $&drift % at the end of the run"
-    let wake_this = 394.95
+    let wake_this = 294.95
   end
   let wake_code$code = wake_this
   if wake_this > wake_ns
@@ -101,10 +101,10 @@ echo "transfer_code2 = $&transfer_code2"
 echo "transfer_code1 = $&transfer_code1"
 
 * parked mixer gates, lowest of the four, in % of vdd
-meas tran gate_ip find v(xfull.xcore.gate_ip) at=395n
-meas tran gate_in find v(xfull.xcore.gate_in) at=395n
-meas tran gate_qp find v(xfull.xcore.gate_qp) at=395n
-meas tran gate_qn find v(xfull.xcore.gate_qn) at=395n
+meas tran gate_ip find v(xfull.xcore.gate_ip) at=295n
+meas tran gate_in find v(xfull.xcore.gate_in) at=295n
+meas tran gate_qp find v(xfull.xcore.gate_qp) at=295n
+meas tran gate_qn find v(xfull.xcore.gate_qn) at=295n
 let supply = v(vdd)[0]
 let lowest_i = (gate_ip + gate_in - abs(gate_ip - gate_in))/2
 let lowest_q = (gate_qp + gate_qn - abs(gate_qp - gate_qn))/2

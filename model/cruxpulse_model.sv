@@ -54,9 +54,9 @@ module cruxpulse_model (
         return interpolate(TRANSFER_CODES, values, TRANSFER_POINTS, code);
     endfunction
 
-    // Wake-up figure at a code, linear in 1/code
-    // Slew and settling scale with 1/code, so codes below the lowest wake code
-    // follow the last segment on instead of holding its figure.
+    // Wake-up figure at a code, linear in 1/code between the measured codes
+    // The table reaches down to code 1, so no code lies below it, and code 0,
+    // which never wakes a path, takes the code 1 figure.
     function automatic real wake_figure(input int values, input int code);
         int  k;
         real inverse;

@@ -45,7 +45,7 @@ TITLES = {
     "pulse_typical": "Whole circuit at typical, shape error of the raised-cosine X then Y pair",
     "pulse_corners": "Whole circuit at every corner, shape error of the X then Y pair",
     "peak_output": "Peak output at full scale into 50 ohm",
-    "wake_up": "Wake-up to within 1% at code 63, LO static",
+    "wake_up": "Wake-up to within 1%, worst of codes 63, 32, 16, 8, 2 and 1, LO static",
     "sleep_current": "Sleep current, LO static, logic excluded",
     "sleep_current_far_logic": "Sleep current with logic levels from the far end of the logic supply",
     "awake_current": "Awake current that code 63 adds over code 0, LO static",
@@ -76,8 +76,11 @@ TITLES = {
 # figures that benches print beside their rows: bench, figure, title, unit, and how the worst is taken
 PRINTED = [
     ("pulse", "y_lead_deg", "Carrier lead of Y over X in the pulse testbench", "deg", ("target", 90.0)),
+    ("wake_up", "wake_code63_ns", "Wake-up to within 1% at code 63", "ns", ("max", None)),
     ("wake_up", "wake_code16_ns", "Wake-up to within 1% at code 16", "ns", ("max", None)),
     ("wake_up", "wake_code8_ns", "Wake-up to within 1% at code 8", "ns", ("max", None)),
+    ("wake_up", "wake_code2_ns", "Wake-up to within 1% at code 2", "ns", ("max", None)),
+    ("wake_up", "wake_code1_ns", "Wake-up to within 1% at code 1", "ns", ("max", None)),
     ("pulse", "leakage_dbc", "LO leakage in the pulse testbench against the smaller pulse peak", "dBc", ("max", None)),
     ("model", "switching_pole_ghz", "Baseband pole with the LO switching at 5.6 GHz, taken by the model", "GHz",
      ("min", None)),

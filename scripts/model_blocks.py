@@ -300,8 +300,8 @@ def measure_currents(run_dir, header, netlist):
             raise BlockError(f"the current sweep has no point at state {wanted}")
         return index
 
-    # sweep states: full scale, unit, then the codes below
-    states = {"full": 0, "unit": 1, 32: 2, 16: 3, 8: 4}
+    # sweep states: full scale, unit, then the codes below, the last two in the low range
+    states = {"full": 0, "unit": 1, 32: 2, 16: 3, 8: 4, 2: 5, 1: 6}
     resistance = columns["replica_ohm"][at(0)]
     if not resistance > 0:
         raise BlockError("the replica resistance is not positive")
@@ -312,7 +312,7 @@ def measure_currents(run_dir, header, netlist):
         full = current["full"]
         if not full > 0:
             raise BlockError(f"the {path.upper()} path's full-scale current is not positive")
-        for code in (8, 16, 32):
+        for code in (1, 2, 8, 16, 32):
             if abs(current[code] / full * 63 / code - 1) > 0.3:
                 raise BlockError(f"the {path.upper()} path at code {code} carries {current[code]:.4g} A against "
                                  f"{full:.4g} A at code 63, so its operating point is suspect")
@@ -320,7 +320,7 @@ def measure_currents(run_dir, header, netlist):
             raise BlockError(f"the {path.upper()} path's unit current {current['unit']:.4g} A does not fit its full scale")
         result[f"full_{path}"] = full
         result[f"unit_{path}"] = current["unit"]
-        result[f"settled_{path}"] = {63: full, 32: current[32], 16: current[16], 8: current[8]}
+        result[f"settled_{path}"] = {63: full, **{code: current[code] for code in (32, 16, 8, 2, 1)}}
         result[f"transfer_{path}"] = [current[code] / full for code in (8, 16, 32)] + [1.0]
         frequency, response = read_table(Path(run_dir) / f"pole_{path}.txt", ["magnitude"], 10)
         result[f"pole_{path}"] = pole_frequency(frequency, response["magnitude"])
@@ -332,7 +332,7 @@ def measure_wake_up(run_dir, header, netlist, settled):
     text, seconds = run_deck("wake_up", BODIES / "wake_up.sp", run_dir, header, netlist, [*PARENTS, FIXTURES],
                              outputs=["wake_up.txt"])
     release = read_printed(text, ["release"], "model_wake_up.log")["release"]
-    names = ["drop_i_63", "drop_q_16", "drop_i_8", "drop_q_32"]
+    names = ["drop_i_63", "drop_q_16", "drop_i_8", "drop_q_32", "drop_i_1", "drop_q_2"]
     time, columns = read_table(Path(run_dir) / "wake_up.txt", names, 100)
     resistance = settled["resistance"]
     fits = {}

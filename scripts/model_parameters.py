@@ -5,7 +5,7 @@ import math
 MIXER_FREQUENCIES = [4e9, 5.6e9, 8e9]
 TRANSFORMER_FREQUENCIES = [4e9 + 0.25e9 * step for step in range(17)]
 TRANSFER_CODES = [8, 16, 32, 63]
-WAKE_CODES = [63, 16, 8]
+WAKE_CODES = [63, 16, 8, 2, 1]
 
 # name, number of values (None for a word), and the values it must hold where fixed
 FIELDS = [
@@ -23,9 +23,9 @@ FIELDS = [
     ("mixer_frequencies", 3, MIXER_FREQUENCIES),
     ("switching_pole_i", 3, None),
     ("switching_pole_q", 3, None),
-    ("wake_codes", 3, WAKE_CODES),
-    ("wake_delay", 3, None),
-    ("wake_tau", 3, None),
+    ("wake_codes", 5, WAKE_CODES),
+    ("wake_delay", 5, None),
+    ("wake_tau", 5, None),
     ("mixer_gain_i", 3, None),
     ("mixer_gain_q", 3, None),
     ("mixer_phase_i_deg", 3, None),

@@ -22,8 +22,11 @@ SCHEMATIC = ".subckt envelope_dac vdd vss out\nxsegment0 vdd vss vbp out subdac\
 NO_ARRAY = ".subckt bias vdd vss\nM1 vdd vdd vss vss sg13_lv_nmos w=1u l=1u\n.ends\n"
 
 # printed figures at tt, ss and ff, unequal so that the worst is at ss for both
+WAKE_CODE63 = [38.1, 47.4, 46.0]
 WAKE_CODE16 = [53.8, 67.0, 49.0]
 WAKE_CODE8 = [84.1, 102.9, 80.0]
+WAKE_CODE2 = [68.0, 64.4, 69.0]
+WAKE_CODE1 = [96.1, 88.0, 97.9]
 SWITCHING_POLE = [0.341, 0.239, 0.421]
 
 
@@ -42,8 +45,11 @@ def make_run(tmp_path, values_case, name="run"):
         folder = run / "spec" / "wake_up" / corner
         folder.mkdir(parents=True)
         (folder / "cells.spice").write_text(EXTRACTED)
-        (folder / "run.log").write_text(f"wake_ns = 40\nwake_code16_ns = {WAKE_CODE16[index]}\n"
-                                        f"wake_code8_ns = {WAKE_CODE8[index]}\n")
+        (folder / "run.log").write_text(f"wake_ns = 40\nwake_code63_ns = {WAKE_CODE63[index]}\n"
+                                        f"wake_code16_ns = {WAKE_CODE16[index]}\n"
+                                        f"wake_code8_ns = {WAKE_CODE8[index]}\n"
+                                        f"wake_code2_ns = {WAKE_CODE2[index]}\n"
+                                        f"wake_code1_ns = {WAKE_CODE1[index]}\n")
         folder = run / "spec" / "model" / corner
         folder.mkdir(parents=True)
         (folder / "cells.spice").write_text(EXTRACTED)
@@ -134,10 +140,13 @@ def test_table_names_the_worst_corner_in_both_orders(tmp_path, case):
     assert row_cells(rows, "logic_reset")[1:] == ["at most 0 count", "0 count", "0 count, tt_1v20_25c only",
                                                   "0 count", "logic, command bench logic", "met"]
 
-    # printed figures, each worst at ss_1v08_m40c
+    # printed figures, worst at ss_1v08_m40c, except codes 2 and 1, worst at ff_1v32_85c
     assert row_cells(rows, "wake_up prints wake_code16_ns")[2:] == ["53.8 ns", "67.0 ns, ss_1v08_m40c", "no limit",
                                                                      "extracted array", "printed"]
     assert row_cells(rows, "wake_up prints wake_code8_ns")[3] == "103 ns, ss_1v08_m40c"
+    assert row_cells(rows, "wake_up prints wake_code63_ns")[2:4] == ["38.1 ns", "47.4 ns, ss_1v08_m40c"]
+    assert row_cells(rows, "wake_up prints wake_code2_ns")[2:4] == ["68.0 ns", "69.0 ns, ff_1v32_85c"]
+    assert row_cells(rows, "wake_up prints wake_code1_ns")[2:4] == ["96.1 ns", "97.9 ns, ff_1v32_85c"]
     assert row_cells(rows, "model prints switching_pole_ghz")[3:6] == [
         "0.239 GHz, ss_1v08_m40c", "no limit", "schematic with a DC current for the DAC"]
 

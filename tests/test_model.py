@@ -44,16 +44,16 @@ def pulse_figures(record):
     return gain, error, np.degrees(np.angle(pulse[np.argmin(np.abs(grid - centre))]))
 
 
-def dead_time_window(record):
-    """Span after the release in which the references have not started, so only leakage leaves."""
+def dead_time_window(record, values=VALUES):
+    """Span after the release in which no reference has started, so only leakage leaves."""
     release = record.number("release")
-    return release + 1e-9, release + 0.8 * VALUES["wake_delay"][0]
+    return release + 1e-9, release + 0.8 * min(values["wake_delay"])
 
 
-def settle_time(record, level):
+def settle_time(record, level, values=VALUES):
     """Time from the release until the I path's carrier stays within 1% of level."""
     grid, baseband = envelope.demodulate(record.time, record.value, FLO, 0.0)
-    start, end = dead_time_window(record)
+    start, end = dead_time_window(record, values)
     amplitude = np.abs(baseband - np.mean(baseband[(grid > start) & (grid < end)]))
     before = grid < record.window("window_i")[0]
     outside = np.flatnonzero(before & (np.abs(amplitude - level) > 0.01 * level))
@@ -146,6 +146,37 @@ def test_code_16_wakes_later_than_63(model, full_scale):
         expected = VALUES["wake_delay"][index] + math.log(100.0) * VALUES["wake_tau"][index]
         assert times[code] == pytest.approx(expected, abs=1e-9)
     assert settled[16] / settled[63] == pytest.approx(VALUES["transfer_i"][1], rel=0.005)
+
+
+def i_path_level(record):
+    return abs(spectrum.tone(record.time, record.value, FLO, *record.window("window_i")) - hand_leakage())
+
+
+def test_code_1_wakes_on_its_own_figures(model, full_scale):
+    record = model.static(FLO, amplitude=1, name="code_1")
+    level = i_path_level(record)
+    time = settle_time(record, level)
+    expected = VALUES["wake_delay"][4] + math.log(100.0) * VALUES["wake_tau"][4]
+    print(f"test_model: within 1% after {1e9 * time:.1f} ns at code 1, {1e9 * expected:.1f} ns from its figures")
+    assert time == pytest.approx(expected, abs=1e-9)
+    assert level / i_path_level(full_scale) == pytest.approx(VALUES["transfer_i"][0] / 8, rel=0.005)
+
+
+def test_wake_figures_run_linear_in_1_over_code(tmp_path):
+    # Give codes 8, 2 and 1 far apart figures, so that each reading of the table lands elsewhere
+    values = dict(VALUES, wake_delay=[20e-9, 20e-9, 20e-9, 60e-9, 100e-9], wake_tau=[2e-9, 2e-9, 2e-9, 6e-9, 10e-9])
+    path = tmp_path / "spread.txt"
+    model_parameters.write(path, values)
+    model = model_run.Model(path, tmp_path / "spread")
+
+    # code 4 lies a third of the way from 1/8 to 1/2, code 1 on the table's last point
+    for code, delay, tau in ((4, 20e-9 + 40e-9 / 3, 2e-9 + 4e-9 / 3), (1, 100e-9, 10e-9)):
+        record = model.static(FLO, amplitude=code, name=f"spread_{code}")
+        time = settle_time(record, i_path_level(record), values)
+        expected = delay + math.log(100.0) * tau
+        print(f"test_model: spread table, code {code} within 1% after {1e9 * time:.1f} ns, "
+              f"{1e9 * expected:.1f} ns linear in 1/code")
+        assert time == pytest.approx(expected, abs=1e-9)
 
 
 def test_vvp_failure_is_an_error(model):

@@ -44,6 +44,29 @@ def test_wake_fit_keeps_the_last_exit_from_the_band():
     assert bumped_tau > plain_tau
 
 
+def kicked_settle(time, final, release, delay, kick, peak, tau):
+    """A current that rises in 1 ns to peak times final, holds it for kick and then falls back onto final."""
+    start = release + delay
+    rise = np.clip((time - start) / 1e-9, 0.0, 1.0) * peak
+    fall = 1 + (peak - 1) * np.exp(-(time - start - 1e-9 - kick) / tau)
+    return final * np.where(time < start + 1e-9 + kick, rise, fall)
+
+
+def test_wake_fit_takes_the_rise_and_the_last_exit_after_a_kick():
+    print("wake fit: a kick of 30 times the final current for 15 ns, then a settle from above")
+    time = np.arange(0, 250e-9, 0.5e-9)
+    current = kicked_settle(time, 8.6e-6, 5.05e-9, 8e-9, 15e-9, 30.0, 6e-9)
+    delay, tau = model_blocks.wake_fit(time, current, 8.6e-6, 5.05e-9)
+
+    # 50% on the rise, 1% where the fall last leaves the band
+    half = 5.05e-9 + 8e-9 + 0.5 / 30 * 1e-9
+    last_exit = 5.05e-9 + 8e-9 + 16e-9 + 6e-9 * math.log(29 / 0.01)
+    print(f"wake fit: dead time {delay * 1e9:.2f} ns, time constant {tau * 1e9:.2f} ns")
+    assert 5.05e-9 + delay + tau * math.log(2) == pytest.approx(half, abs=0.1e-9)
+    assert 5.05e-9 + delay + tau * math.log(100) == pytest.approx(last_exit, abs=0.3e-9)
+    assert tau == pytest.approx((last_exit - half) / math.log(50), rel=0.02)
+
+
 def test_wake_fit_fails_when_the_run_ends_unsettled():
     print("wake fit: a run that ends 5% short fails")
     time = np.arange(0, 100e-9, 0.5e-9)
@@ -57,6 +80,164 @@ def test_wake_fit_fails_without_a_rise():
     time = np.arange(0, 100e-9, 0.5e-9)
     with pytest.raises(BlockError):
         model_blocks.wake_fit(time, np.full_like(time, 1e-6), 5e-4, 5e-9)
+
+
+# Block runs with a stand-in for ngspice
+
+SWEEP_STATES = {"full": 0, "unit": 1, 32: 2, 16: 3, 8: 4, 2: 5, 1: 6}
+REPLICA_OHM = 300.0
+FULL_I, FULL_Q = 5.2e-4, 5.1e-4
+
+
+def state_currents(full, states=SWEEP_STATES):
+    """Path current at each sweep state, a little off the ideal code so that each code is told apart."""
+    currents = {}
+    for key in states:
+        if key == "full":
+            currents[key] = full
+        elif key == "unit":
+            currents[key] = full / 693
+        else:
+            currents[key] = full * key / 63 * (1 + 0.002 * key)
+    return currents
+
+
+def write_sweep(path, states=SWEEP_STATES):
+    currents = {side: state_currents(full, states) for side, full in (("i", FULL_I), ("q", FULL_Q))}
+    last = max(states.values())
+    lines = [" v(v-sweep) drop_i drop_q replica_ohm supply"]
+    for step in range(10 * last + 1):
+        state = step / 10
+        level = {}
+        for side in ("i", "q"):
+            points = sorted((index, currents[side][key]) for key, index in states.items())
+            level[side] = float(np.interp(state, [index for index, _ in points], [value for _, value in points]))
+        lines.append(f" {state:.3f} {level['i'] * REPLICA_OHM:.9e} {level['q'] * REPLICA_OHM:.9e} "
+                     f"{REPLICA_OHM:.6f} 1.2")
+    path.write_text("\n".join(lines) + "\n")
+
+
+def write_pole(path, pole):
+    frequency = np.logspace(6, 11, 51)
+    magnitude = 250 / np.abs(1 + 1j * frequency / pole)
+    rows = "".join(f" {f:.6e} {m:.6e}\n" for f, m in zip(frequency, magnitude))
+    path.write_text(" frequency magnitude\n" + rows)
+
+
+def stand_in(tmp_path, monkeypatch, outputs):
+    """A run folder, header and netlist, with an ngspice on the path that hands back the files in outputs."""
+    staging = tmp_path / "staging"
+    staging.mkdir()
+    for name, writer in outputs.items():
+        writer(staging / name)
+    tools = tmp_path / "tools"
+    tools.mkdir()
+    fake = tools / "ngspice"
+    fake.write_text(f"#!/bin/sh\ncp {staging}/* .\necho 'release = 5.05e-09'\necho model_deck_complete\n")
+    fake.chmod(0o755)
+    monkeypatch.setenv("PATH", f"{tools}:{os.environ['PATH']}")
+    run_dir = tmp_path / "run"
+    run_dir.mkdir()
+    header = write(tmp_path / "header.spice", ".param vdd=1.2\n.param vddd=1.2\n")
+    netlist = write(tmp_path / "cells.spice", "* cells\n")
+    return run_dir, header, netlist
+
+
+def sweep_outputs(states=SWEEP_STATES):
+    return {"currents.txt": lambda path: write_sweep(path, states),
+            "pole_i.txt": lambda path: write_pole(path, 0.39e9),
+            "pole_q.txt": lambda path: write_pole(path, 0.41e9)}
+
+
+def test_currents_read_codes_2_and_1_from_the_low_range_states(tmp_path, monkeypatch):
+    print("currents: codes 2 and 1 come from sweep states 5 and 6")
+    run_dir, header, netlist = stand_in(tmp_path, monkeypatch, sweep_outputs())
+    result, _ = model_blocks.measure_currents(run_dir, header, netlist)
+    for path, full in (("i", FULL_I), ("q", FULL_Q)):
+        wanted = state_currents(full)
+        print(f"currents: {path.upper()} path {result[f'settled_{path}'][1]:.4g} A at code 1, "
+              f"{result[f'settled_{path}'][2]:.4g} A at code 2")
+        assert sorted(result[f"settled_{path}"]) == [1, 2, 8, 16, 32, 63]
+        for code in (1, 2, 8, 16, 32):
+            assert result[f"settled_{path}"][code] == pytest.approx(wanted[code], rel=1e-6)
+        assert result[f"settled_{path}"][63] == pytest.approx(full, rel=1e-6)
+
+
+@pytest.mark.parametrize("states", [
+    {"full": 0, "unit": 1, 32: 2, 16: 3, 8: 4},
+    {"full": 0, "unit": 1, 32: 2, 16: 3, 8: 4, 1: 5, 2: 6},
+    {"full": 0, "unit": 1, 32: 2, 16: 3, 8: 4, 4: 5, 1: 6},
+])
+def test_currents_fail_without_codes_2_and_1_or_with_them_swapped(tmp_path, monkeypatch, states):
+    print(f"currents: a sweep over states {states} fails")
+    run_dir, header, netlist = stand_in(tmp_path, monkeypatch, sweep_outputs(states))
+    with pytest.raises(BlockError):
+        model_blocks.measure_currents(run_dir, header, netlist)
+
+
+WAKE_COLUMNS = ["drop_i_63", "drop_q_16", "drop_i_8", "drop_q_32", "drop_i_1", "drop_q_2"]
+
+# dead time, kick and time constant of each column's stand-in settle
+WAKE_SHAPES = {63: (20e-9, 0.0, 4e-9), 16: (22e-9, 0.0, 7e-9), 8: (24e-9, 0.0, 10e-9),
+               32: (21e-9, 0.0, 5e-9), 2: (12e-9, 15e-9, 9e-9), 1: (10e-9, 15e-9, 14e-9)}
+
+
+def wake_settled():
+    settled = {"resistance": REPLICA_OHM}
+    for path, full in (("i", FULL_I), ("q", FULL_Q)):
+        currents = state_currents(full)
+        settled[f"settled_{path}"] = {63: full, **{code: currents[code] for code in (32, 16, 8, 2, 1)}}
+    return settled
+
+
+def write_wake(path, columns=WAKE_COLUMNS, data=None):
+    settled = wake_settled()
+    time = np.arange(0, 250e-9, 0.5e-9)
+    table = [time]
+    for name in columns:
+        _, side, code = name.split("_")
+        source = int(code) if data is None else data[name]
+        delay, kick, tau = WAKE_SHAPES[source]
+        final = settled[f"settled_{side}"][source]
+        if kick:
+            current = kicked_settle(time, final, 5.05e-9, delay, kick, 20.0, tau)
+        else:
+            current = settle(time, final, 5.05e-9, delay, tau)
+        table.append(current * REPLICA_OHM)
+    rows = "".join(" ".join(f"{value:.9e}" for value in row) + "\n" for row in np.array(table).T)
+    path.write_text(" time " + " ".join(columns) + "\n" + rows)
+
+
+def test_wake_up_fits_each_code_from_its_own_column(tmp_path, monkeypatch):
+    print("wake-up: six columns, codes 2 and 1 with a kick")
+    run_dir, header, netlist = stand_in(tmp_path, monkeypatch, {"wake_up.txt": write_wake})
+    fits, _ = model_blocks.measure_wake_up(run_dir, header, netlist, wake_settled())
+    assert sorted(fits) == [1, 2, 8, 16, 32, 63]
+    for code in (63, 8, 2, 1):
+        delay, kick, tau = WAKE_SHAPES[code]
+        found_delay, found_tau = fits[code]
+        print(f"wake-up: code {code}, dead time {found_delay * 1e9:.2f} ns, time constant {found_tau * 1e9:.2f} ns")
+        if kick:
+            # the fit runs through the kick's rise and its last exit from the band
+            last_exit = delay + 1e-9 + kick + tau * math.log(19 / 0.01)
+            assert found_delay + found_tau * math.log(100) == pytest.approx(last_exit, abs=0.3e-9)
+            assert found_delay + found_tau * math.log(2) == pytest.approx(delay + 0.5 / 20 * 1e-9, abs=0.1e-9)
+        else:
+            assert found_delay == pytest.approx(delay, rel=0.02)
+            assert found_tau == pytest.approx(tau, rel=0.02)
+
+
+@pytest.mark.parametrize("columns, data", [
+    (WAKE_COLUMNS[:4], None),
+    (WAKE_COLUMNS, {"drop_i_63": 63, "drop_q_16": 16, "drop_i_8": 8, "drop_q_32": 32, "drop_i_1": 2, "drop_q_2": 1}),
+    (WAKE_COLUMNS[:4] + ["drop_q_2", "drop_i_1"], None),
+])
+def test_wake_up_fails_without_codes_2_and_1_or_with_them_swapped(tmp_path, monkeypatch, columns, data):
+    print(f"wake-up: columns {' '.join(columns)} with data {data} fail")
+    run_dir, header, netlist = stand_in(tmp_path, monkeypatch,
+                                        {"wake_up.txt": lambda path: write_wake(path, columns, data)})
+    with pytest.raises(BlockError):
+        model_blocks.measure_wake_up(run_dir, header, netlist, wake_settled())
 
 
 # Baseband pole

@@ -42,6 +42,28 @@ def test_unknown_and_repeated_names_fail():
 
 def test_garbled_values_fail():
     for old, new in (("vdd = 1.2", "vdd = 1.2V"), ("vdd = 1.2", "vdd = nan"), ("vdd = 1.2", "vdd 1.2"),
-                     ("wake_codes = 63 16 8", "wake_codes = 63 16"), ("wake_codes = 63 16 8", "wake_codes = 8 16 63")):
+                     ("wake_codes = 63 16 8 2 1", "wake_codes = 63 16 8 2"),
+                     ("wake_codes = 63 16 8 2 1", "wake_codes = 63 16 8 1 2"),
+                     ("wake_codes = 63 16 8 2 1", "wake_codes = 1 2 8 16 63")):
         with pytest.raises(model_parameters.ParameterError):
             model_parameters.parse(typical_text().replace(old, new))
+
+
+def test_wake_table_reaches_code_1():
+    print("parameters: the wake table runs from code 63 down to code 1")
+    values = model_parameters.read(TYPICAL)
+    assert values["wake_codes"] == [63, 16, 8, 2, 1]
+    assert len(values["wake_delay"]) == len(values["wake_tau"]) == 5
+    assert values["wake_delay"][4] == pytest.approx(1.33e-8)
+    assert values["wake_tau"][4] == pytest.approx(1.86e-8)
+
+
+def test_three_code_wake_table_fails():
+    print("parameters: a file from before codes 2 and 1 were measured fails")
+    text = typical_text()
+    for name in ("wake_codes", "wake_delay", "wake_tau"):
+        line = next(line for line in text.split("\n") if line.startswith(f"{name} = "))
+        text = text.replace(line, " ".join(line.split()[:5]))
+    assert "wake_codes = 63 16 8\n" in text
+    with pytest.raises(model_parameters.ParameterError, match="wake_codes needs 5 values"):
+        model_parameters.parse(text)

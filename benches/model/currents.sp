@@ -14,17 +14,18 @@ rpower_down power_down 0 1k
 rpolarity polarity 0 1k
 
 * one swept state source sets the codes and the steering
-* state 0: code 63, full scale; 1: code 63, one weight-1 unit; 2, 3, 4: codes 32, 16, 8
+* state 0: code 63, full scale; 1: code 63, one weight-1 unit; 2, 3, 4: codes 32, 16, 8;
+* 5, 6: codes 2 and 1, in the low range with bits 3 to 5 low
 * The levels ramp between states, so each point of the sweep starts close to the last.
 vstate state 0 0
 
 * amplitude code bits through 1 kohm, shared by both paths
-bbit0 bit0_source 0 v = pwl(v(state), 0, {vddd}, 1, {vddd}, 2, 0, 4, 0)
-bbit1 bit1_source 0 v = pwl(v(state), 0, {vddd}, 1, {vddd}, 2, 0, 4, 0)
-bbit2 bit2_source 0 v = pwl(v(state), 0, {vddd}, 1, {vddd}, 2, 0, 4, 0)
-bbit3 bit3_source 0 v = pwl(v(state), 0, {vddd}, 1, {vddd}, 2, 0, 3, 0, 4, {vddd})
-bbit4 bit4_source 0 v = pwl(v(state), 0, {vddd}, 1, {vddd}, 2, 0, 3, {vddd}, 4, 0)
-bbit5 bit5_source 0 v = pwl(v(state), 0, {vddd}, 2, {vddd}, 3, 0, 4, 0)
+bbit0 bit0_source 0 v = pwl(v(state), 0, {vddd}, 1, {vddd}, 2, 0, 5, 0, 6, {vddd})
+bbit1 bit1_source 0 v = pwl(v(state), 0, {vddd}, 1, {vddd}, 2, 0, 4, 0, 5, {vddd}, 6, 0)
+bbit2 bit2_source 0 v = pwl(v(state), 0, {vddd}, 1, {vddd}, 2, 0, 6, 0)
+bbit3 bit3_source 0 v = pwl(v(state), 0, {vddd}, 1, {vddd}, 2, 0, 3, 0, 4, {vddd}, 5, 0, 6, 0)
+bbit4 bit4_source 0 v = pwl(v(state), 0, {vddd}, 1, {vddd}, 2, 0, 3, {vddd}, 4, 0, 6, 0)
+bbit5 bit5_source 0 v = pwl(v(state), 0, {vddd}, 2, {vddd}, 3, 0, 6, 0)
 rbit0 bit0_source bit0 1k
 rbit1 bit1_source bit1 1k
 rbit2 bit2_source bit2 1k
@@ -39,10 +40,10 @@ von_first on_first_source 0 0
 voff_first off_first_source 0 {vdd}
 vuse_unit use_unit_source 0 0
 vdrop_unit drop_unit_source 0 {vdd}
-bon_rest on_rest_source 0 v = pwl(v(state), 0, 0, 1, {vdd}, 2, 0, 4, 0)
-boff_rest off_rest_source 0 v = pwl(v(state), 0, {vdd}, 1, 0, 2, {vdd}, 4, {vdd})
-buse_rest use_rest_source 0 v = pwl(v(state), 0, 0, 1, {vdd}, 2, 0, 4, 0)
-bdrop_rest drop_rest_source 0 v = pwl(v(state), 0, {vdd}, 1, 0, 2, {vdd}, 4, {vdd})
+bon_rest on_rest_source 0 v = pwl(v(state), 0, 0, 1, {vdd}, 2, 0, 6, 0)
+boff_rest off_rest_source 0 v = pwl(v(state), 0, {vdd}, 1, 0, 2, {vdd}, 6, {vdd})
+buse_rest use_rest_source 0 v = pwl(v(state), 0, 0, 1, {vdd}, 2, 0, 6, 0)
+bdrop_rest drop_rest_source 0 v = pwl(v(state), 0, {vdd}, 1, 0, 2, {vdd}, 6, {vdd})
 ron_first on_first_source on_first 100
 roff_first off_first_source off_first 100
 ron_rest on_rest_source on_rest 100
@@ -106,7 +107,7 @@ let magnitude = mag(v(xdut.xcore.xpath_q.dac_out))
 wrdata pole_q.txt magnitude
 
 * every state in one sweep, each point starting from the last
-dc vstate 0 4 0.1
+dc vstate 0 6 0.1
 let drop_i = v(xdut.xcore.xpath_i.dac_out) - v(xdut.xcore.xpath_i.filtered)
 let drop_q = v(xdut.xcore.xpath_q.dac_out) - v(xdut.xcore.xpath_q.filtered)
 let replica_ohm = (v(replica_in) - v(replica_out))/0.5m

@@ -60,6 +60,16 @@ The remaining I-/I+ of 1.024 at ss_1v08_m40c is left by the filter, which still 
 
 **The bias_startup operating point failed at ss.** An unpowered copy and a sleeping copy in one deck defeated it. The two cases now run in sequence in one deck.
 
+**Wake-up at code 1 took up to 583 ns.** The wake_up testbench of commit a6bf7eb, which plays codes 63, 32, 16, 8, 2 and 1, left code 1 unsettled at the end of its 400 ns run at tt_1v20_25c and took 245 ns at code 2. In one-macro runs of the same circuits that lasted 900 ns, code 1 took 434 ns at tt_1v20_25c, 565 ns at ss_1v08_m40c and 297 ns at ff_1v32_85c, and code 4 took 104 to 174 ns. There were two causes. The reference line was pulled from vdd by the code current alone (1.46 uA at code 1 into about 2 pF, 0.16 to 0.39 V) and settled on the reference diode's gm at that current, about 49 ns a time constant at tt_1v20_25c. The array's own nodes also start near 0 V after sleep and are charged by 11 nA a unit at code 1. With vbp stepped to its final value by a source, code 1 still took 189, 242 and 97 ns at the three corners, most of it the segment nodes (about 0.2 pF each, from 26 to 293 mV at tt_1v20_25c) and the unit drains of bits 0 and 1 (about 25 fF each).
+
+**The amplitude DAC now has a low range and a wake kick.** Below code 8 an extra diode of 512 units joins the reference diode, and low bits of four times the code feed it from its own drain through a link switch that carries only their mismatch, so vbp settles on five times the current at the same unit current. Each time a path leaves idle, every bit is forced on until a timer (40 fF, one bit unit) falls, so the array's nodes charge at full-scale current and vbp settles back onto its code from below. At code 1 the testbench's run of the final circuit at ss_1v08_m40c reads 88 ns, and one-macro runs give 96 ns at tt_1v20_25c, 98 ns at ff_1v32_85c and 125 ns at ss_1v08_85c. The low range moves the current at codes 1 to 4 by -0.2 to -1.1% (ff_1v32_85c at code 1). Code 63 is unchanged, but it wakes in 47 ns at ss_1v08_m40c, against 40 ns, because the extra diode's gate stays on vbp. The attempts on the way follow. Every one ran the one-macro deck on the extracted array of commit a6bf7eb, outside the sign-off.
+
+**A timer of 61 fF kept the kick on too long.** The kick then ended about 20 ns after the mirror came up, and code 1 took 104, 99 and 103 ns at tt_1v20_25c, ss_1v08_m40c and ff_1v32_85c and 132 ns at ss_1v08_85c, most of it after the kick. A 100 fF timer gave more at every code.
+
+**An extra diode of 1024 units with low bits of eight times the code bought little.** Code 1 took 99, 95 and 98 ns, but the larger gate on vbp slowed code 8 to 87 to 89 ns and code 16 to 70 to 75 ns.
+
+**A timer of 19 fF or less ended the kick before the array had charged.** Code 1 then took 137 ns at tt_1v20_25c and 221 ns at ss_1v08_m40c with 19 fF, and 185 and 260 ns with 13 fF. With 29 fF it took 82 and 72 ns. The timer is 40 fF, about 1.9 times the capacitance at which the kick starts to fall short, to cover the spread of the timer's unit current and of the inverter's trip point.
+
 ## LO chain
 
 **A five-stage tapered chain barely moved the mixer gate at 8 GHz.** A fan-out-of-one inverter takes about 23 ps at tt and 36 ps at ss, so the stages filtered the signal and the DC level drifted from stage to stage. The chain is now two self-biased stages, with the driver AC-coupled to the input stage.
