@@ -262,3 +262,51 @@ To close timing at 1 GHz in the stock flow, the sequencer's plan changed: every 
      - Sleep and a trigger are sampled on the same edge. The trigger was accepted, because ready falls only on the next edge, and the pulse played into a macro that was powering down. The plan also gave no rule for sleep raised while a pulse plays.
      - A trigger sampled with sleep high is refused and flagged, as one sampled with a write is. Sleep raised while busy lets the pulse play to its end powered down, so the guide tells the host to raise sleep only while busy is low.
      - The logic bench's case of a trigger sampled with sleep, and its random host sequences against the cycle reference.
+
+Wake-up at low codes
+--------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 7 38 30 20
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix or reason for none
+     - Covered by
+   * - W1
+     - high
+     - Code 1 woke in 297 to 565 ns. vbp and the array's nodes charged on 11 nA a unit.
+     - Low range below code 8 and a full-scale wake kick in the amplitude DAC.
+     - wake_up, worst of codes 63 to 1.
+
+Review of the changed amplitude DAC
+-----------------------------------
+
+One reviewer who had no part in the change read the requirement and the changed plan of the amplitude DAC alone, and worked cases through it with single-device and small-circuit runs of the kit's models, without the array's internal nodes.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 7 38 30 20
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix or reason for none
+     - Covered by
+   * - K1
+     - high
+     - In sleep with a code of 8 or more held, the range node's pull-down would fight its awake-gated pull-up and draw 36 to 103 uA a path.
+     - No fault in the circuit. The pull-down has an NMOS gated by analog_awake in series, as in the idle detector, which the plan left out. A scratch run at ff_1v32_85c with codes 63, 8 and 1 held in sleep drew 3.2 uA for two macros.
+     - That scratch run, outside CI.
+   * - K2
+     - medium
+     - When the kick ends the mirror node dips by about 74 mV, so vbp would rise 6 to 15 mV above its final level and settle from above.
+     - No fault in the circuit. In scratch runs of one macro core at tt_1v20_25c, ss_1v08_m40c, ff_1v32_85c and ss_1v08_85c the mirror node dips 21 to 27 mV and vbp settles from below.
+     - Those scratch runs, outside CI, and wake_up, worst of codes 63 to 1.
+   * - K3
+     - low
+     - An amplitude write while awake whose bits pass through code 0 fires a short kick, and settling took 51 ns against 40 ns at tt_1v20_25c.
+     - None. An accepted amplitude write restarts the settle count, whose default of 160 cycles covers it.
+     - Not run on the whole macro.

@@ -12,7 +12,7 @@ AMPLITUDE_I, AMPLITUDE_Q, CONTROL, SETTLE = 12, 13, 14, 15
 # cycle at which each step is applied; inputs change at the falling clock edge (n ns)
 SLEEP_RELEASE = 9
 
-# Settle count of 7 (56 cycles), because the wake-up at code 63 is at most 45.3 ns at every
+# Settle count of 7 (56 cycles), because the wake-up at code 63 is at most 47.5 ns at every
 # corner; the default of 160 cycles would only add simulated time.
 SETTLE_COUNT = 7
 

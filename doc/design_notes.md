@@ -62,7 +62,7 @@ The remaining I-/I+ of 1.024 at ss_1v08_m40c is left by the filter, which still 
 
 **Wake-up at code 1 took up to 583 ns.** The wake_up testbench of commit a6bf7eb, which plays codes 63, 32, 16, 8, 2 and 1, left code 1 unsettled at the end of its 400 ns run at tt_1v20_25c and took 245 ns at code 2. In one-macro runs of the same circuits that lasted 900 ns, code 1 took 434 ns at tt_1v20_25c, 565 ns at ss_1v08_m40c and 297 ns at ff_1v32_85c, and code 4 took 104 to 174 ns. There were two causes. The reference line was pulled from vdd by the code current alone (1.46 uA at code 1 into about 2 pF, 0.16 to 0.39 V) and settled on the reference diode's gm at that current, about 49 ns a time constant at tt_1v20_25c. The array's own nodes also start near 0 V after sleep and are charged by 11 nA a unit at code 1. With vbp stepped to its final value by a source, code 1 still took 189, 242 and 97 ns at the three corners, most of it the segment nodes (about 0.2 pF each, from 26 to 293 mV at tt_1v20_25c) and the unit drains of bits 0 and 1 (about 25 fF each).
 
-**The amplitude DAC now has a low range and a wake kick.** Below code 8 an extra diode of 512 units joins the reference diode, and low bits of four times the code feed it from its own drain through a link switch that carries only their mismatch, so vbp settles on five times the current at the same unit current. Each time a path leaves idle, every bit is forced on until a timer (40 fF, one bit unit) falls, so the array's nodes charge at full-scale current and vbp settles back onto its code from below. At code 1 the testbench's run of the final circuit at ss_1v08_m40c reads 88 ns, and one-macro runs give 96 ns at tt_1v20_25c, 98 ns at ff_1v32_85c and 125 ns at ss_1v08_85c. The low range moves the current at codes 1 to 4 by -0.2 to -1.1% (ff_1v32_85c at code 1). Code 63 is unchanged, but it wakes in 47 ns at ss_1v08_m40c, against 40 ns, because the extra diode's gate stays on vbp. The attempts on the way follow. Every one ran the one-macro deck on the extracted array of commit a6bf7eb, outside the sign-off.
+**The amplitude DAC now has a low range and a wake kick.** Below code 8 an extra diode of 512 units joins the reference diode, and low bits of four times the code feed it from its own drain through a link switch that carries only their mismatch, so vbp settles on five times the current at the same unit current. Each time a path leaves idle, every bit is forced on until a timer (40 fF, one bit unit) falls, so the array's nodes charge at full-scale current and vbp settles back onto its code from below. In the CI run of commit 3126506 code 1 is the slowest code at every corner, with 96.2, 87.5 and 98.0 ns at tt_1v20_25c, ss_1v08_m40c and ff_1v32_85c, and `make crossed` on the same commit gives at most 122.5 ns (ss_1v08_85c). In the one-macro runs the low range moved the current at codes 1 to 4 by -0.2 to -1.1% (ff_1v32_85c at code 1). Code 63 keeps its current, but it wakes in 47.5 ns at ss_1v08_m40c, against 40.5 ns, because the extra diode's gate stays on vbp. The attempts on the way follow. Every one ran the one-macro deck on the extracted array of commit a6bf7eb, outside the sign-off.
 
 **A timer of 61 fF kept the kick on too long.** The kick then ended about 20 ns after the mirror came up, and code 1 took 104, 99 and 103 ns at tt_1v20_25c, ss_1v08_m40c and ff_1v32_85c and 132 ns at ss_1v08_85c, most of it after the kick. A 100 fF timer gave more at every code.
 
@@ -177,7 +177,7 @@ phase_error now runs trapezoidal at a 17th of the period, which stays as close t
 
 **A control block in the transistor peak run lost the testbench's measures.** The model bench runs the peak_output testbench as it is. With a `.control` block added to mark the end of the run, ngspice saved only the testbench's listed vectors, and the par() measures of the polarity switch's drop failed. The end mark is now a measure.
 
-**The wake-up at ff_1v32_85c overshoots by about 10% at code 63.** The model's wake-up is a dead time and one exponential fitted through the 50% point and the last exit from the 1% band, so its 1% time equals the transistors' (38.3 ns against wake_up's 38.1 ns at tt_1v20_25c, 45.1 ns against 45.1 ns at ff_1v32_85c), but the overshoot itself is not modelled.
+**The model does not show the wake-up's overshoot.** Since the wake kick every code overshoots before it settles, code 1 by up to 56 times its final current and code 63 by 1.10 times in the model bench's block run at tt_1v20_25c. The model's wake-up is a dead time and one exponential fitted through the first 50% point and the last exit from the 1% band, so its 1% time equals the transistors' (38.0 ns against wake_up's 38.1 ns at tt_1v20_25c and 45.9 ns against 45.8 ns at ff_1v32_85c at code 63, CI run of commit 3126506), but the overshoot itself is not modelled.
 
 **Icarus takes no array parameters and no array arguments to functions.** Every table of the parameter file sits in one real array of the generated include, and each table's name is the index of its first entry.
 
