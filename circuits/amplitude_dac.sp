@@ -90,7 +90,7 @@ xlink_nk link_mid kick_n vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p p
 * 40 fF from vdd through the inverter's trip point, about 15 ns after the mirror comes up.
 * Full-scale unit current charges the array's segment nodes and unit drains, which at
 * code 1 (11 nA a unit) take hundreds of ns on their own, and the reference line then
-* settles back up onto its code from below. A kick of 8 ns left them short at ss_1v08_m40c.
+* settles back up onto its code from below. A 19 fF timer left them short at ss_1v08_m40c.
 xtimer_p timer active vdd vdd sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u     ; holds the timer at vdd while idle
 xtimer_n timer mirror vss vss sg13_lv_nmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u       ; one bit unit, 1.46 uA
 xtimer_cap timer vss cap_cmim w=5.2u l=5.2u                                                         ; about 40 fF

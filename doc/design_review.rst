@@ -309,4 +309,4 @@ One reviewer who had no part in the change read the requirement and the changed 
      - low
      - An amplitude write while awake whose bits pass through code 0 fires a short kick, and settling took 51 ns against 40 ns at tt_1v20_25c.
      - None. An accepted amplitude write restarts the settle count, whose default of 160 cycles covers it.
-     - Not run on the whole macro.
+     - The reviewer's small-circuit runs, and the logic bench's cases of an amplitude write that restarts the settle count. Not run on the whole macro.

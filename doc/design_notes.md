@@ -68,7 +68,7 @@ The remaining I-/I+ of 1.024 at ss_1v08_m40c is left by the filter, which still 
 
 **An extra diode of 1024 units with low bits of eight times the code bought little.** Code 1 took 99, 95 and 98 ns, but the larger gate on vbp slowed code 8 to 87 to 89 ns and code 16 to 70 to 75 ns.
 
-**A timer of 19 fF or less ended the kick before the array had charged.** Code 1 then took 137 ns at tt_1v20_25c and 221 ns at ss_1v08_m40c with 19 fF, and 185 and 260 ns with 13 fF. With 29 fF it took 82 and 72 ns. The timer is 40 fF, about 1.9 times the capacitance at which the kick starts to fall short, to cover the spread of the timer's unit current and of the inverter's trip point.
+**A timer of 19 fF or less ended the kick before the array had charged.** Code 1 then took 137 ns at tt_1v20_25c and 221 ns at ss_1v08_m40c with 19 fF, and 185 and 260 ns with 13 fF. With 29 fF it took 82 and 72 ns. The timer is 40 fF, twice the 19 fF at which the kick fell short, to cover the spread of the timer's unit current and of the inverter's trip point.
 
 ## LO chain
 
