@@ -57,7 +57,7 @@ CROSSED_CORNERS := ss_1v08_85c,ff_1v32_m40c,ff_1v08_85c,ss_1v32_m40c,ss_1v08_m40
 JOBS ?= 3
 crossed: rtl layout
 	-$(SIGNOFF) sim corners/crossed.toml bias_startup wake_up lo_stability sleep_current --corner $(CROSSED_CORNERS) -j $(JOBS) --out build/crossed_static
-	-$(SIGNOFF) sim corners/crossed.toml peak_output lo_startup --corner $(CROSSED_CORNERS) --at flo=8e9 -j $(JOBS) --out build/crossed_lo
+	-$(SIGNOFF) sim corners/crossed.toml peak_output lo_startup device_voltage --corner $(CROSSED_CORNERS) --at flo=8e9 -j $(JOBS) --out build/crossed_lo
 	$(PYTHON) scripts/crossed_report.py "make crossed" build/crossed_static build/crossed_lo > doc/crossed_corners.md
 
 # Carrier phase error at 8 GHz under mismatch, 30 samples at typical and slow-cold, outside CI
