@@ -17,10 +17,11 @@ rlo_qp source_qp lo_qp 50
 rlo_qn source_qn lo_qn 50
 
 * Sequence the macro through every state with the LO running
-* Asleep to 5 ns, awake and parked to 20 ns, running to 40 ns, asleep again to 50 ns.
-vrelease release 0 pwl(0 {vddd} 5n {vddd} 5.05n 0 40n 0 40.05n {vddd})
+* Asleep to 5 ns, awake and parked to 20 ns, running to 40 ns, asleep to 50 ns with
+* lo_enable still high, and running again from 50 ns.
+vrelease release 0 pwl(0 {vddd} 5n {vddd} 5.05n 0 40n 0 40.05n {vddd} 50n {vddd} 50.05n 0)
 xrelease power_down release vddd 0 sg13g2_buf_1
-venable enable 0 pwl(0 0 20n 0 20.05n {vddd} 40n {vddd} 40.05n 0)
+venable enable 0 pwl(0 0 20n 0 20.05n {vddd})
 xenable lo_enable enable vddd 0 sg13g2_buf_1
 
 * Bias and the four LO chains
@@ -49,14 +50,14 @@ rload rf_out 0 50
 .control
 let period = 1/flo_cs
 let step_max = period/50
-tran $&step_max 50n 0 $&step_max
+tran $&step_max 65n 0 $&step_max
 
 * Largest voltage between any two of a device's terminals (drain, gate, source, bulk)
 define larger(p, q) (p + q + abs(p - q))/2
 define pair_max(d, g, s, b) larger(larger(larger(abs(d - g), abs(d - s)), larger(abs(d - b), abs(g - s))), larger(abs(g - b), abs(s - b)))
 
 * Split the run into the sleep windows and the awake window
-let asleep = (time lt 5n) + (time gt 40n)
+let asleep = (time lt 5n) + (time gt 40n)*(time lt 50n)
 let awake = 1 - asleep
 let vss = 0*time
 let worst_asleep = 0
@@ -70,11 +71,11 @@ foreach phase ip in qp qn
   set c = xlo_{$phase}.xchain
   set b = xlo_{$phase}
   set g = gate_{$phase}
-  set devices = ( {$c}.bias_n {$c}.bias_p {$c}.trip_n {$c}.trip_p {$c}.steal_n {$c}.steal_p {$c}.bias_footer {$c}.bias_p_sleep {$c}.input_n {$c}.input_p {$c}.input_footer {$c}.input_sleep {$c}.enable_na {$c}.enable_nb {$c}.enable_pa {$c}.enable_pb {$c}.running_n {$c}.running_p {$c}.driver_n {$c}.driver_p {$c}.driver_footer {$c}.driver_park )
-  set drains = ( {$c}.bias_n {$c}.bias_p {$c}.trip {$c}.trip {$c}.bias_n {$c}.bias_p {$c}.bias_foot {$c}.bias_p_switch {$b}.stage {$b}.stage {$c}.input_foot {$b}.stage {$c}.parked {$c}.enable_stack {$c}.parked {$c}.parked {$c}.running {$c}.running {$g} {$g} {$c}.driver_foot {$g} )
-  set gates = ( {$c}.bias_n {$c}.bias_p {$c}.trip {$c}.trip {$c}.trip {$c}.trip analog_awake analog_awake {$c}.input_n {$c}.input_p analog_awake analog_awake lo_enable analog_awake lo_enable analog_awake {$c}.parked {$c}.parked {$c}.driver_n {$c}.driver_p {$c}.running {$c}.running )
-  set sources = ( {$c}.bias_foot vdd {$c}.bias_foot vdd {$c}.bias_foot vdd vss vss {$c}.input_foot vdd vss vdd {$c}.enable_stack vss vdd vdd vss vdd {$c}.driver_foot vdd vss vdd )
-  set bulks = ( vss vdd vss vdd vss vdd vss vss vss vdd vss vdd vss vss vdd vdd vss vdd vss vdd vss vdd )
+  set devices = ( {$c}.bias_n {$c}.bias_p {$c}.trip_n {$c}.trip_p {$c}.steal_n {$c}.steal_p {$c}.bias_footer {$c}.bias_p_sleep {$c}.input_n {$c}.input_p {$c}.input_footer {$c}.input_sleep {$c}.enable_na {$c}.enable_nb {$c}.enable_pa {$c}.enable_pb {$c}.running_n {$c}.running_p {$c}.driver_n {$c}.driver_p {$c}.driver_footer {$c}.driver_park {$c}.bias_n_header {$c}.sleep_switch {$c}.sleep_diode {$c}.sleep_sink {$c}.input_close_n {$c}.input_close_p {$c}.driver_close_n {$c}.driver_close_p )
+  set drains = ( {$c}.bias_n {$c}.bias_p {$c}.trip {$c}.trip {$c}.bias_n {$c}.bias_p {$c}.bias_foot {$c}.bias_p_switch {$b}.stage {$b}.stage {$c}.input_foot {$b}.stage {$c}.parked {$c}.enable_stack {$c}.parked {$c}.parked {$c}.running {$c}.running {$g} {$g} {$c}.driver_foot {$g} {$c}.feed_top {$c}.sleep_top {$c}.bias_n {$c}.bias_n {$c}.input_fb_near {$c}.input_fb_near {$c}.driver_fb_near {$c}.driver_fb_near )
+  set gates = ( {$c}.bias_n {$c}.bias_p {$c}.trip {$c}.trip {$c}.trip {$c}.trip analog_awake analog_awake {$c}.input_n {$c}.input_p {$c}.running {$c}.running lo_enable analog_awake lo_enable analog_awake {$c}.parked {$c}.parked {$c}.driver_n {$c}.driver_p {$c}.running {$c}.running analog_sleep analog_awake {$c}.bias_n analog_sleep analog_awake analog_sleep analog_awake analog_sleep )
+  set sources = ( {$c}.bias_foot vdd {$c}.bias_foot vdd {$c}.bias_foot vdd vss vss {$c}.input_foot vdd vss vdd {$c}.enable_stack vss vdd vdd vss vdd {$c}.driver_foot vdd vss vdd vdd vdd {$c}.sleep_top vss {$c}.input_fb_far {$c}.input_fb_far {$c}.driver_fb_far {$c}.driver_fb_far )
+  set bulks = ( vss vdd vss vdd vss vdd vss vss vss vdd vss vdd vss vss vdd vdd vss vdd vss vdd vss vdd vdd vdd vdd vss vss vdd vss vdd )
   strcmp first "$phase" "ip"
   if $first = 0
     set devices = ( $devices xmixer_i.straight_p xmixer_i.straight_n xmixer_i.cross_p xmixer_i.cross_n xmixer_q.straight_p xmixer_q.straight_n xmixer_q.cross_p xmixer_q.cross_n )

@@ -18,7 +18,7 @@ Renable vddd lo_enable 1k
 * Each probe is a 0 V source between a stage output and the return end of its
 * feedback resistors, and a current source into the stage output, used one at
 * a time for Middlebrook's double injection
-Xchain vdd 0 lo_p analog_awake lo_enable gate_p stage_return stage gate_return lo_chain
+Xchain vdd 0 lo_p analog_sleep analog_awake lo_enable gate_p stage_return stage gate_return lo_chain
 Vprobe_input stage_return stage dc 0 ac 0
 Iprobe_input 0 stage dc 0 ac 0
 Vprobe_driver gate_return gate_p dc 0 ac 0

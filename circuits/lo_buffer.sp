@@ -1,14 +1,12 @@
 * LO buffer chain
 
-* analog_sleep is left unconnected, because every sleep device in the chain
-* needs the polarity of analog_awake.
 .subckt lo_buffer vdd vss lo analog_sleep analog_awake lo_enable gate
-Xchain vdd vss lo analog_awake lo_enable gate stage stage gate lo_chain
+Xchain vdd vss lo analog_sleep analog_awake lo_enable gate stage stage gate lo_chain
 .ends lo_buffer
 
 * Each stage's feedback resistors meet at a return port, so that a testbench
 * can open either loop between the stage output and its return.
-.subckt lo_chain vdd vss lo analog_awake lo_enable gate stage_return stage gate_return
+.subckt lo_chain vdd vss lo analog_sleep analog_awake lo_enable gate stage_return stage gate_return
 
 * Each stage drives its NMOS and its PMOS gate through separate capacitors,
 * and the gates are biased apart. A self-biased inverter sits at its trip point,
@@ -25,7 +23,7 @@ Xchain vdd vss lo analog_awake lo_enable gate stage stage gate lo_chain
 * 0.3/0.13 at the stages' length, so that it follows their threshold with little current
 Xbias_n bias_n bias_n bias_foot vss sg13_lv_nmos w=0.3u l=0.13u as=0.1p ad=0.1p ps=1.28u pd=1.28u
 * 33 um of rppd, about 17 kohm, feeds about 20 uA at ss_1v08_m40c
-Xbias_n_feed vdd bias_n vss rppd w=0.5u l=33u b=0
+Xbias_n_feed feed_top bias_n vss rppd w=0.5u l=33u b=0
 * 0.52/0.13, the stages' PMOS to NMOS ratio
 Xbias_p bias_p bias_p vdd vdd sg13_lv_pmos w=0.52u l=0.13u as=0.18p ad=0.18p ps=1.72u pd=1.72u
 * Same resistor as the NMOS feed
@@ -42,11 +40,21 @@ Xbias_n_hold bias_n vss cap_cmim w=8u l=8u
 Xbias_p_hold vdd bias_p cap_cmim w=8u l=8u
 
 * Bias sleep
-* Both switches open the bias branches, and the bias nodes float up to vdd.
+* The switches open every bias branch. bias_p floats up to vdd, where the LO riding on
+* the PMOS gates stays within 0.4 V of their sources. At vdd, bias_n would carry the LO
+* on the NMOS gates past the kit's 1.6 V at 1.32 V, so a PMOS diode holds it one
+* subthreshold Vsg under vdd on about 0.6 uA, and the NMOS gates' feedback opens.
 * 4/0.13 carries the three NMOS branches with a few mV of drop
 Xbias_footer bias_foot analog_awake vss vss sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 * 2/0.13, small against 17 kohm
 Xbias_p_sleep bias_p_switch analog_awake vss vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* 4/0.13 drops under 20 mV of the feed
+Xbias_n_header feed_top analog_sleep vdd vdd sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+Xsleep_switch sleep_top analog_awake vdd vdd sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+* 8/0.13 drops 0.21 V at ff_1v32_85c and 0.48 V at ss_1v32_m40c
+Xsleep_diode bias_n bias_n sleep_top vdd sg13_lv_pmos w=8u l=0.13u as=2.72p ad=2.72p ps=16.68u pd=16.68u
+* 0.15/40 sinks 0.5 to 0.7 uA
+Xsleep_sink bias_n analog_sleep vss vss sg13_lv_nmos w=0.15u l=40u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 
 * Input coupling
 * Every coupling capacitor has its bottom plate on the driven side, so that the
@@ -65,16 +73,22 @@ Xinput_p stage input_p vdd vdd sg13_lv_pmos w=19.6u l=0.13u ng=2 as=6.66p ad=3.7
 Xinput_bias_n bias_n input_n vss rppd w=0.5u l=22u b=0
 Xinput_bias_p bias_p input_p vss rppd w=0.5u l=22u b=0
 * 46 um (about 24 kohm) of output feedback, a third of the gate bias
-Xinput_fb_n stage_return input_n vss rppd w=0.5u l=46u b=0
+* The NMOS gate's feedback opens at its middle in sleep, because the stage node
+* sits at vdd there and would pull bias_n up through it.
+Xinput_fb_n stage_return input_fb_near vss rppd w=0.5u l=23u b=0
+Xinput_fb_n_far input_fb_far input_n vss rppd w=0.5u l=23u b=0
 Xinput_fb_p stage_return input_p vss rppd w=0.5u l=46u b=0
 Cwire_stage stage vss 3f
 
 * Input stage sleep
-* The footer opens the stage and the pull-up holds the stage node at vdd.
+* The footer opens the stage and the pull-up holds the stage node at vdd while the
+* chain is asleep or parked. Parking stops the stage too, because the feedback from
+* the parked output lifts the driver's NMOS gate, and the stage's swing on top of
+* that would take it past 1.6 V.
 * 23u, twice the stage's NMOS, so the footer costs little drive
-Xinput_footer input_foot analog_awake vss vss sg13_lv_nmos w=23u l=0.13u ng=2 as=7.82p ad=4.37p ps=47.36u pd=23.76u
+Xinput_footer input_foot running vss vss sg13_lv_nmos w=23u l=0.13u ng=2 as=7.82p ad=4.37p ps=47.36u pd=23.76u
 * Only holds the stage node
-Xinput_sleep stage analog_awake vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+Xinput_sleep stage running vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * Enable gate
 * lo_enable arrives on vddd. Its NAND with analog_awake sits at vdd in sleep, so
@@ -84,8 +98,9 @@ Xenable_na parked lo_enable enable_stack vss sg13_lv_nmos w=0.5u l=0.13u as=0.17
 Xenable_nb enable_stack analog_awake vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 Xenable_pa parked lo_enable vdd vdd sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 Xenable_pb parked analog_awake vdd vdd sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-Xrunning_n running parked vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-Xrunning_p running parked vdd vdd sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+* 2/0.13 holds running against the LO that both footers couple into it
+Xrunning_n running parked vss vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+Xrunning_p running parked vdd vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * Driver coupling
 * 9.5 x 9.5 um, about 135 fF each, passes about 90% of the stage swing
@@ -101,9 +116,21 @@ Xdriver_p gate driver_p vdd vdd sg13_lv_pmos w=13.8u l=0.13u ng=2 as=4.69p ad=2.
 Xdriver_bias_n bias_n driver_n vss rppd w=0.5u l=19u b=0
 Xdriver_bias_p bias_p driver_p vss rppd w=0.5u l=19u b=0
 * 42 um (about 22 kohm) of output feedback, which centres the gate swing
-Xdriver_fb_n gate_return driver_n vss rppd w=0.5u l=42u b=0
+* The NMOS gate's feedback opens at its middle in sleep, as at the input stage.
+Xdriver_fb_n gate_return driver_fb_near vss rppd w=0.5u l=21u b=0
+Xdriver_fb_n_far driver_fb_far driver_n vss rppd w=0.5u l=21u b=0
 Xdriver_fb_p gate_return driver_p vss rppd w=0.5u l=42u b=0
 Cwire_gate gate vss 10f
+
+* Feedback sleep
+* Each switch sits halfway along its resistor, where the LO is filtered out, so its
+* capacitance loads neither the stage nor the gate node. A 2/0.13 pair is 1 to 3 kohm
+* near vdd/2 at typical and fast, and 60 kohm at ss_1v08_m40c, where the weaker
+* feedback still leaves the gate's duty cycle within 50 to 52 %.
+Xinput_close_n input_fb_near analog_awake input_fb_far vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+Xinput_close_p input_fb_near analog_sleep input_fb_far vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+Xdriver_close_n driver_fb_near analog_awake driver_fb_far vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+Xdriver_close_p driver_fb_near analog_sleep driver_fb_far vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * Park
 * The footer opens the driver and the pull-up holds gate at vdd.

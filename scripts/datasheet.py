@@ -63,6 +63,7 @@ TITLES = {
     "bias_startup": "Bias start-up from a supply ramp and from power-down release",
     "lo_startup": "LO chain start-up from power-down release",
     "lo_stability": "LO feedback stage phase margin, input / driver loop",
+    "lo_device_voltage": "Largest voltage across an LO chain or mixer device's terminals, LO running",
     "sideband_density": "Output spectral density 250 MHz below the LO for the 22 ns raised cosine, under the peak",
     "model_agreement": "Model against transistors on peak output at full scale, 5.6 GHz",
     "baseband_pole": "Baseband pole, mixer parked",

@@ -51,7 +51,7 @@ def test_list_matches_the_circuits():
         for name, *terminals in zip(lists["devices"], lists["drains"], lists["gates"], lists["sources"], lists["bulks"])
     }
     chain_ports = {
-        "vdd": "vdd", "vss": "vss", "analog_awake": "analog_awake", "lo_enable": "lo_enable",
+        "vdd": "vdd", "vss": "vss", "analog_sleep": "analog_sleep", "analog_awake": "analog_awake", "lo_enable": "lo_enable",
         "gate": "gate_ip", "gate_return": "gate_ip", "stage": BUFFER + "stage", "stage_return": BUFFER + "stage",
     }
     expected = {}
@@ -66,7 +66,7 @@ def test_list_matches_the_circuits():
         }
         for name, terminals in circuit_devices(ROOT / "circuits" / "mixer.sp", "mixer", mixer_ports).items():
             expected[f"xmixer_{path_name}.{name}"] = terminals
-    assert len(expected) == 30
+    assert len(expected) == 38
     assert {name: tuple(terminals) for name, terminals in listed.items()} == expected
 
 
