@@ -71,11 +71,11 @@ foreach phase ip in qp qn
   set c = xlo_{$phase}.xchain
   set b = xlo_{$phase}
   set g = gate_{$phase}
-  set devices = ( {$c}.bias_n {$c}.bias_p {$c}.trip_n {$c}.trip_p {$c}.steal_n {$c}.steal_p {$c}.bias_footer {$c}.bias_p_sleep {$c}.input_n {$c}.input_p {$c}.input_footer {$c}.input_sleep {$c}.enable_na {$c}.enable_nb {$c}.enable_pa {$c}.enable_pb {$c}.running_n {$c}.running_p {$c}.driver_n {$c}.driver_p {$c}.driver_footer {$c}.driver_park {$c}.bias_n_header {$c}.sleep_switch {$c}.sleep_diode {$c}.sleep_sink {$c}.input_close_n {$c}.input_close_p {$c}.driver_close_n {$c}.driver_close_p )
-  set drains = ( {$c}.bias_n {$c}.bias_p {$c}.trip {$c}.trip {$c}.bias_n {$c}.bias_p {$c}.bias_foot {$c}.bias_p_switch {$b}.stage {$b}.stage {$c}.input_foot {$b}.stage {$c}.parked {$c}.enable_stack {$c}.parked {$c}.parked {$c}.running {$c}.running {$g} {$g} {$c}.driver_foot {$g} {$c}.feed_top {$c}.sleep_top {$c}.bias_n {$c}.bias_n {$c}.input_fb_near {$c}.input_fb_near {$c}.driver_fb_near {$c}.driver_fb_near )
-  set gates = ( {$c}.bias_n {$c}.bias_p {$c}.trip {$c}.trip {$c}.trip {$c}.trip analog_awake analog_awake {$c}.input_n {$c}.input_p {$c}.running {$c}.running lo_enable analog_awake lo_enable analog_awake {$c}.parked {$c}.parked {$c}.driver_n {$c}.driver_p {$c}.running {$c}.running analog_sleep analog_awake {$c}.bias_n analog_sleep analog_awake analog_sleep analog_awake analog_sleep )
-  set sources = ( {$c}.bias_foot vdd {$c}.bias_foot vdd {$c}.bias_foot vdd vss vss {$c}.input_foot vdd vss vdd {$c}.enable_stack vss vdd vdd vss vdd {$c}.driver_foot vdd vss vdd vdd vdd {$c}.sleep_top vss {$c}.input_fb_far {$c}.input_fb_far {$c}.driver_fb_far {$c}.driver_fb_far )
-  set bulks = ( vss vdd vss vdd vss vdd vss vss vss vdd vss vdd vss vss vdd vdd vss vdd vss vdd vss vdd vdd vdd vdd vss vss vdd vss vdd )
+  set devices = ( {$c}.bias_n {$c}.bias_p {$c}.trip_n {$c}.trip_p {$c}.steal_n {$c}.steal_p {$c}.bias_footer {$c}.bias_p_sleep {$c}.input_n {$c}.input_p {$c}.input_footer {$c}.input_sleep {$c}.enable_na {$c}.enable_nb {$c}.enable_pa {$c}.enable_pb {$c}.running_n {$c}.running_p {$c}.driver_n {$c}.driver_p {$c}.driver_footer {$c}.driver_park {$c}.bias_n_header {$c}.sleep_switch {$c}.sleep_diode {$c}.sleep_sink {$c}.input_close_n {$c}.input_close_p {$c}.driver_bias_switch )
+  set drains = ( {$c}.bias_n {$c}.bias_p {$c}.trip {$c}.trip {$c}.bias_n {$c}.bias_p {$c}.bias_foot {$c}.bias_p_switch {$b}.stage {$b}.stage {$c}.input_foot {$b}.stage {$c}.parked {$c}.enable_stack {$c}.parked {$c}.parked {$c}.running {$c}.running {$g} {$g} {$c}.driver_foot {$g} {$c}.feed_top {$c}.sleep_top {$c}.bias_n {$c}.bias_n {$c}.input_fb_near {$c}.input_fb_near {$c}.driver_bias )
+  set gates = ( {$c}.bias_n {$c}.bias_p {$c}.trip {$c}.trip {$c}.trip {$c}.trip analog_awake analog_awake {$c}.input_n {$c}.input_p {$c}.running {$c}.running lo_enable analog_awake lo_enable analog_awake {$c}.parked {$c}.parked {$c}.driver_n {$c}.driver_p {$c}.running {$c}.running analog_sleep analog_awake {$c}.bias_n analog_sleep analog_awake analog_sleep {$c}.parked )
+  set sources = ( {$c}.bias_foot vdd {$c}.bias_foot vdd {$c}.bias_foot vdd vss vss {$c}.input_foot vdd vss vdd {$c}.enable_stack vss vdd vdd vss vdd {$c}.driver_foot vdd vss vdd vdd vdd {$c}.sleep_top vss {$c}.input_fb_far {$c}.input_fb_far {$c}.bias_n )
+  set bulks = ( vss vdd vss vdd vss vdd vss vss vss vdd vss vdd vss vss vdd vdd vss vdd vss vdd vss vdd vdd vdd vdd vss vss vdd vdd )
   strcmp first "$phase" "ip"
   if $first = 0
     set devices = ( $devices xmixer_i.straight_p xmixer_i.straight_n xmixer_i.cross_p xmixer_i.cross_n xmixer_q.straight_p xmixer_q.straight_n xmixer_q.cross_p xmixer_q.cross_n )

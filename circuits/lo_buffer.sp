@@ -42,8 +42,9 @@ Xbias_p_hold vdd bias_p cap_cmim w=8u l=8u
 * Bias sleep
 * The switches open every bias branch. bias_p floats up to vdd, where the LO riding on
 * the PMOS gates stays within 0.4 V of their sources. At vdd, bias_n would carry the LO
-* on the NMOS gates past the kit's 1.6 V at 1.32 V, so a PMOS diode holds it one
-* subthreshold Vsg under vdd on about 0.6 uA, and the NMOS gates' feedback opens.
+* on the input stage's NMOS gate past the kit's 1.6 V at 1.32 V, so a PMOS diode holds
+* it one subthreshold Vsg under vdd on about 0.6 uA. The input stage's NMOS feedback
+* and the driver's NMOS bias resistor open, so no current flows into bias_n.
 * 4/0.13 carries the three NMOS branches with a few mV of drop
 Xbias_footer bias_foot analog_awake vss vss sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 * 2/0.13, small against 17 kohm
@@ -82,9 +83,8 @@ Cwire_stage stage vss 3f
 
 * Input stage sleep
 * The footer opens the stage and the pull-up holds the stage node at vdd while the
-* chain is asleep or parked. Parking stops the stage too, because the feedback from
-* the parked output lifts the driver's NMOS gate, and the stage's swing on top of
-* that would take it past 1.6 V.
+* chain is asleep or parked. A parked stage holds still, so that the driver's NMOS
+* gate, which then rests at vdd, carries no swing.
 * 23u, twice the stage's NMOS, so the footer costs little drive
 Xinput_footer input_foot running vss vss sg13_lv_nmos w=23u l=0.13u ng=2 as=7.82p ad=4.37p ps=47.36u pd=23.76u
 * Only holds the stage node
@@ -113,24 +113,25 @@ Xdriver_couple_p driver_p stage cap_cmim w=9.5u l=9.5u
 Xdriver_n gate driver_n driver_foot vss sg13_lv_nmos w=8.4u l=0.13u ng=2 as=2.86p ad=1.6p ps=18.16u pd=9.16u
 Xdriver_p gate driver_p vdd vdd sg13_lv_pmos w=13.8u l=0.13u ng=2 as=4.69p ad=2.62p ps=28.96u pd=14.56u
 * 19 um (about 10 kohm) from each bias
-Xdriver_bias_n bias_n driver_n vss rppd w=0.5u l=19u b=0
+* The NMOS bias opens while the chain is parked or asleep, and the feedback from the
+* parked output then holds the NMOS gate at vdd. Held there, it starts high enough
+* that the stage's fall at the start cannot pull it 1.6 V under the output. 4/0.13
+* passes bias_n with its source near 0.5 to 0.8 V.
+Xdriver_bias_n driver_bias driver_n vss rppd w=0.5u l=19u b=0
+Xdriver_bias_switch driver_bias parked bias_n vdd sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 Xdriver_bias_p bias_p driver_p vss rppd w=0.5u l=19u b=0
 * 42 um (about 22 kohm) of output feedback, which centres the gate swing
-* The NMOS gate's feedback opens at its middle in sleep, as at the input stage.
-Xdriver_fb_n gate_return driver_fb_near vss rppd w=0.5u l=21u b=0
-Xdriver_fb_n_far driver_fb_far driver_n vss rppd w=0.5u l=21u b=0
+Xdriver_fb_n gate_return driver_n vss rppd w=0.5u l=42u b=0
 Xdriver_fb_p gate_return driver_p vss rppd w=0.5u l=42u b=0
 Cwire_gate gate vss 10f
 
 * Feedback sleep
-* Each switch sits halfway along its resistor, where the LO is filtered out, so its
-* capacitance loads neither the stage nor the gate node. A 2/0.13 pair is 1 to 3 kohm
+* The switch sits halfway along the resistor, where the LO is filtered out, so its
+* capacitance loads neither the stage node nor the NMOS gate. A 2/0.13 pair is 1 to 3 kohm
 * near vdd/2 at typical and fast, and 60 kohm at ss_1v08_m40c, where the weaker
 * feedback still leaves the gate's duty cycle within 50 to 52 %.
 Xinput_close_n input_fb_near analog_awake input_fb_far vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 Xinput_close_p input_fb_near analog_sleep input_fb_far vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-Xdriver_close_n driver_fb_near analog_awake driver_fb_far vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-Xdriver_close_p driver_fb_near analog_sleep driver_fb_far vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * Park
 * The footer opens the driver and the pull-up holds gate at vdd.

@@ -66,7 +66,7 @@ def test_list_matches_the_circuits():
         }
         for name, terminals in circuit_devices(ROOT / "circuits" / "mixer.sp", "mixer", mixer_ports).items():
             expected[f"xmixer_{path_name}.{name}"] = terminals
-    assert len(expected) == 38
+    assert len(expected) == 37
     assert {name: tuple(terminals) for name, terminals in listed.items()} == expected
 
 
@@ -94,20 +94,19 @@ def run_bench(tmp_path, awake_asleep, awake_awake, primary_awake, stubs=None):
     return figures, output
 
 
-def test_known_voltages_awake_higher(tmp_path):
-    figures, output = run_bench(tmp_path, 1.3, 1.7, 0.0)
-    assert figures["asleep_pair_v"] == pytest.approx(1.3, abs=2e-3)
-    assert figures["awake_pair_v"] == pytest.approx(1.7, abs=2e-3)
-    assert figures["max_pair_v"] == pytest.approx(1.7, abs=2e-3)
-    assert "asleep 1.3 V at xlo_ip.xchain.bias_footer" in output
-
-
-def test_known_voltages_asleep_higher(tmp_path):
-    figures, output = run_bench(tmp_path, 1.7, 1.1, 1.5)
-    assert figures["asleep_pair_v"] == pytest.approx(1.7, abs=2e-3)
-    assert figures["awake_pair_v"] == pytest.approx(1.5, abs=2e-3)
-    assert figures["max_pair_v"] == pytest.approx(1.7, abs=2e-3)
-    assert "awake 1.5 V at xmixer_i.straight_p" in output
+@pytest.mark.parametrize(
+    "awake_asleep, awake_awake, primary_awake, asleep, awake, message",
+    [
+        (1.3, 1.7, 0.0, 1.3, 1.7, "asleep 1.3 V at xlo_ip.xchain.bias_footer"),
+        (1.7, 1.1, 1.5, 1.7, 1.5, "awake 1.5 V at xmixer_i.straight_p"),
+    ],
+)
+def test_known_voltages(tmp_path, awake_asleep, awake_awake, primary_awake, asleep, awake, message):
+    figures, output = run_bench(tmp_path, awake_asleep, awake_awake, primary_awake)
+    assert figures["asleep_pair_v"] == pytest.approx(asleep, abs=2e-3)
+    assert figures["awake_pair_v"] == pytest.approx(awake, abs=2e-3)
+    assert figures["max_pair_v"] == pytest.approx(max(asleep, awake), abs=2e-3)
+    assert message in output
 
 
 def test_driven_lo_reaches_every_chain(tmp_path):

@@ -36,8 +36,7 @@ rfeed_top feed_top vss 1k
 rsleep_top sleep_top vss 1k
 rinput_fb_near input_fb_near vss 1k
 rinput_fb_far input_fb_far vss 1k
-rdriver_fb_near driver_fb_near vss 1k
-rdriver_fb_far driver_fb_far vss 1k
+rdriver_bias driver_bias vss 1k
 edriver_n driver_n vss lo vss 3
 rdriver_p driver_p vss 1k
 rdriver_foot driver_foot vss 1k
