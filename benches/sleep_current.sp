@@ -82,6 +82,11 @@ xfar vdd_far 0 lo_ip lo_in lo_qp lo_qn rf_far power_down_far high_far low low
 + high_far high_far high_far high_far high_far high_far high_far high_far high_far high_far high_far
 + modulator
 
+* Allow the operating point more iterations
+* With two macros and every LO chain self-biased on a static LO, the default 100 did
+* not reach an operating point at ss_1v32_m40c.
+.option itl1=500
+
 * mean supply currents over windows of the transient, never from the operating point
 * Steps of up to 100 us keep the millisecond of sleep to a few dozen timepoints.
 .tran 0.5n {sleep_to} 0 100u
