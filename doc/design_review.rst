@@ -310,3 +310,21 @@ One reviewer who had no part in the change read the requirement and the changed 
      - An amplitude write while awake whose bits pass through code 0 fires a short kick, and settling took 51 ns against 40 ns at tt_1v20_25c.
      - None. An accepted amplitude write restarts the settle count, whose default of 160 cycles covers it.
      - The reviewer's small-circuit runs, and the logic bench's cases of an amplitude write that restarts the settle count. Not run on the whole macro.
+
+LO chain device voltages
+------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 7 38 30 20
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix or reason for none
+     - Covered by
+   * - V1
+     - low
+     - At 1.32 V the LO rode 0.38 V above vdd on the sleeping input NMOS gate (1.70 V).
+     - Sleep holds bias_n a Vsg under vdd and opens the NMOS-side feedback and driver bias. Parking stops the input stage.
+     - device_voltage, every corner.

@@ -17,57 +17,60 @@ The polarity switch is drawn inside envelope_dac, and the baseband filter sits b
 
 ## Results
 
-The figures below come from one run of `.ci/run` in a clean clone of commit 3126506, which ran `signoff run` on both configurations in signoff/. The table repeats the datasheet's table of electrical characteristics, which scripts/datasheet.py wrote from that run's folder, with two rows added: the drawn array's own step error from the envelope_dac configuration, and the carrier phase error under mismatch from `make phase-mismatch` outside CI. The limits are the specification's, and the rows marked as project rows are the project's own. The typical column is tt_1v20_25c, and the worst column is the worst over tt_1v20_25c, ss_1v08_m40c and ff_1v32_85c (and over the LO frequencies and mismatch samples where the row has them). The margin is the worst figure's distance from the limit. The I-path array is drawn, so every testbench simulates its extraction (with parallel units merged), and every other block is a schematic with junction areas and estimated wire loads. The model's rows are model figures: the real-number model takes its parameters from block runs at the same corner, which hold the extracted array, and model_agreement compares it with a transistor run. The sequencer's rows are logic figures: its logic bench and reset test in Icarus, and its stock flow.
+The figures below come from one run of `.ci/run` in a clean clone of commit b1d7e4a, which ran `signoff run` on both configurations in signoff/. The table repeats the datasheet's table of electrical characteristics, which scripts/datasheet.py wrote from that run's folder, with two rows added: the drawn array's own step error from the envelope_dac configuration, and the carrier phase error under mismatch from `make phase-mismatch` outside CI. The limits are the specification's, and the rows marked as project rows are the project's own. The typical column is tt_1v20_25c, and the worst column is the worst over tt_1v20_25c, ss_1v08_m40c and ff_1v32_85c (and over the LO frequencies and mismatch samples where the row has them). The margin is the worst figure's distance from the limit. The I-path array is drawn, so every testbench simulates its extraction (with parallel units merged), and every other block is a schematic with junction areas and estimated wire loads. The model's rows are model figures: the real-number model takes its parameters from block runs at the same corner, which hold the extracted array, and model_agreement compares it with a transistor run. The sequencer's rows are logic figures: its logic bench and reset test in Icarus, and its stock flow.
 
 | Row | Limit | Typical | Worst, where | Margin | Netlist | Status |
 |---|---|---|---|---|---|---|
-| Peak output at full scale into 50 ohm, 4 / 5.6 / 8 GHz (peak_output) | at least -40 dBm | -31.4 / -29.8 / -28.7 dBm | -31.6 dBm, ss_1v08_m40c, 4 GHz | 8.40 dB | extracted array | met |
-| Wake-up to within 1%, worst of codes 63, 32, 16, 8, 2 and 1, LO static (wake_up) | at most 200 ns | 96.2 ns | 98.0 ns, ff_1v32_85c | 102 ns | extracted array | met |
-| Sleep current, LO static, logic excluded (sleep_current) | at most 20 uA | 0.0451 uA | 2.62 uA, ff_1v32_85c | 17.4 uA | extracted array | met |
+| Peak output at full scale into 50 ohm, 4 / 5.6 / 8 GHz (peak_output) | at least -40 dBm | -31.4 / -29.8 / -28.7 dBm | -31.6 dBm, ss_1v08_m40c, 4 GHz | 8.37 dB | extracted array | met |
+| Wake-up to within 1%, worst of codes 63, 32, 16, 8, 2 and 1, LO static (wake_up) | at most 200 ns | 97.1 ns | 98.7 ns, ff_1v32_85c | 101 ns | extracted array | met |
+| Sleep current, LO static, logic excluded (sleep_current) | at most 20 uA | 2.44 uA | 5.31 uA, ff_1v32_85c | 14.7 uA | extracted array | met |
 | Envelope step error under mismatch, parked (step_error) | at most 2 % | 30 mismatch samples | 0.247 %, sample 21 | 1.75 % | extracted array | met |
-| Carrier phase error, 4 / 5.6 / 8 GHz (phase_error) | at most 5 deg | 1.11 / 1.21 / 0.692 deg | 1.56 deg, ff_1v32_85c, 5.6 GHz | 3.44 deg | extracted array | met |
+| Carrier phase error, 4 / 5.6 / 8 GHz (phase_error) | at most 5 deg | 0.855 / 0.978 / 0.652 deg | 1.27 deg, ff_1v32_85c, 5.6 GHz | 3.73 deg | extracted array | met |
 | Output spectral density 250 MHz below the LO for the 22 ns raised cosine, under the peak (sideband_density) | at least 30 dB | 57.3 dB | 56.3 dB, ff_1v32_85c | 26.3 dB | model | met |
-| Analog active power, X and Y pi pulses at 5.6 GHz (active_power) | at most 10 mW | 6.49 mW | 6.49 mW, tt_1v20_25c only | 3.51 mW | extracted array | met |
-| Model against transistors on peak output at full scale, 5.6 GHz (model_agreement) | at most 0.5 dB | 0.0241 dB | 0.121 dB, ff_1v32_85c | 0.379 dB | model against extracted array | met |
-| Analog active power, stretch (active_power_stretch) | at most 4 mW | 6.49 mW | 6.49 mW, tt_1v20_25c only | -2.49 mW | extracted array | missed (stretch) |
-| Carrier phase error, stretch, 4 / 5.6 / 8 GHz (phase_error_stretch) | at most 2 deg | 1.11 / 1.21 / 0.692 deg | 1.56 deg, ff_1v32_85c, 5.6 GHz | 0.435 deg | extracted array | met (stretch) |
-| Whole circuit at typical, shape error of the raised-cosine X then Y pair (pulse_typical) | at most 5 % | 2.25 % | 2.25 %, tt_1v20_25c only | 2.75 % | extracted array | met |
-| Whole circuit at every corner, shape error of the X then Y pair (pulse_corners) | at most 5 % | 2.25 % | 2.61 %, ff_1v32_85c | 2.39 % | extracted array | met |
+| Analog active power, X and Y pi pulses at 5.6 GHz (active_power) | at most 10 mW | 6.46 mW | 6.46 mW, tt_1v20_25c only | 3.54 mW | extracted array | met |
+| Model against transistors on peak output at full scale, 5.6 GHz (model_agreement) | at most 0.5 dB | 0.0389 dB | 0.142 dB, ff_1v32_85c | 0.358 dB | model against extracted array | met |
+| Analog active power, stretch (active_power_stretch) | at most 4 mW | 6.46 mW | 6.46 mW, tt_1v20_25c only | -2.46 mW | extracted array | missed (stretch) |
+| Carrier phase error, stretch, 4 / 5.6 / 8 GHz (phase_error_stretch) | at most 2 deg | 0.855 / 0.978 / 0.652 deg | 1.27 deg, ff_1v32_85c, 5.6 GHz | 0.728 deg | extracted array | met (stretch) |
+| Whole circuit at typical, shape error of the raised-cosine X then Y pair (pulse_typical) | at most 5 % | 2.27 % | 2.27 %, tt_1v20_25c only | 2.73 % | extracted array | met |
+| Whole circuit at every corner, shape error of the X then Y pair (pulse_corners) | at most 5 % | 2.27 % | 2.60 %, ff_1v32_85c | 2.40 % | extracted array | met |
 | Bias start-up from a supply ramp and from power-down release (bias_startup) | at most 200 ns | 107 ns | 111 ns, ff_1v32_85c | 89.1 ns | schematic | met |
-| LO chain start-up from power-down release, 4 / 8 GHz (lo_startup) | at most 200 ns | 3.58 / 6.31 ns | 9.19 ns, ss_1v08_m40c, 8 GHz | 191 ns | schematic | met |
-| LO feedback stage phase margin, input / driver loop (lo_stability) | at least 60 deg | 85.3 / 121 deg | 81.5 deg, ss_1v08_m40c | 21.5 deg | schematic | met |
+| LO chain start-up from power-down release, 4 / 8 GHz (lo_startup) | at most 200 ns | 3.58 / 6.31 ns | 8.44 ns, ss_1v08_m40c, 8 GHz | 192 ns | schematic | met |
+| LO feedback stage phase margin, input / driver loop (lo_stability) | at least 60 deg | 83.8 / 118 deg | 83.5 deg, ff_1v32_85c | 23.5 deg | schematic | met |
 | Sequencer self-checking bench, failed checks (logic_bench) | at most 0 count | 0 count | 0 count, tt_1v20_25c only | 0 count | logic, command bench logic | met |
 | Sequencer reset test, unknown outputs (logic_reset) | at most 0 count | 0 count | 0 count, tt_1v20_25c only | 0 count | logic, command bench logic | met |
 | Sequencer setup slack after the stock flow (flow_setup) | at least 0 ns | -0.0630 ns | -0.0630 ns, tt_1v20_25c only | -0.0630 ns | logic, command bench flow | missed, pending |
 | Sequencer hold slack after the stock flow (flow_hold) | at least 0 ns | 0.0650 ns | 0.0650 ns, tt_1v20_25c only | 0.0650 ns | logic, command bench flow | met |
 | Sequencer routing violations (flow_routing) | at most 0 count | 0 count | 0 count, tt_1v20_25c only | 0 count | logic, command bench flow | met |
-| Parked mixer gate in % of vdd, LO static and lo_enable low (mixer_gate_parked, project row) | at least 90 % | 97.7 % | 97.0 %, ss_1v08_m40c | 7.00 % | extracted array | met |
-| Sleep current with logic levels from the far end of the logic supply (sleep_current_far_logic, project row) | at most 20 uA | 0.0451 uA | 2.62 uA, ff_1v32_85c | 17.4 uA | extracted array | met |
+| Parked mixer gate in % of vdd, LO static and lo_enable low (mixer_gate_parked, project row) | at least 90 % | 98.8 % | 98.3 %, ss_1v08_m40c | 8.26 % | extracted array | met |
+| Sleep current with logic levels from the far end of the logic supply (sleep_current_far_logic, project row) | at most 20 uA | 2.44 uA | 5.31 uA, ff_1v32_85c | 14.7 uA | extracted array | met |
 | Awake current that code 63 adds over code 0, LO static (awake_current, project row) | at least 900 uA | 1,209 uA | 1,131 uA, ss_1v08_m40c | 231 uA | extracted array | met |
 | Least unit source headroom, Vsd minus Vdsat, LO running, 4 / 5.6 / 8 GHz (unit_headroom, project row) | at least 0.05 V | 0.488 / 0.488 / 0.488 V | 0.295 V, ss_1v08_m40c, 8 GHz | 0.245 V | extracted array | met |
-| Polarity switch drop, LO running, 4 / 5.6 / 8 GHz (polarity_switch_drop, project row) | at most 0.1 V | 0.00876 / 0.00882 / 0.00899 V | 0.0130 V, ss_1v08_m40c, 8 GHz | 0.0870 V | extracted array | met |
-| Nominal envelope step error with the LO running, 5.6 GHz (step_error_nominal, project row) | at most 2 % | 0.0451 % | 0.0814 %, ss_1v08_m40c, 5.6 GHz | 1.92 % | extracted array | met |
-| Mixer gate swing in % of vdd, 4 / 5.6 / 8 GHz (lo_gate_swing, project row) | at least 80 % | 102 / 103 / 96.9 % | 91.9 %, ss_1v08_m40c, 8 GHz | 11.9 % | schematic | met |
-| I to Q gate phase under mismatch, 8 GHz (quadrature_phase_mismatch, project row) | at most 5 deg | 30 mismatch samples | 4.05 deg, sample 10, 8 GHz | 0.948 deg | schematic | met |
-| Baseband pole, mixer parked (baseband_pole, project row) | 0.3 to 0.7 GHz | 0.392 GHz | 0.325 GHz, ss_1v08_m40c | 0.0247 GHz | extracted array | met |
-| Carrier lead of Y over X in the pulse testbench (pulse prints y_lead_deg) | none | 89.9 deg | 88.9 deg, ff_1v32_85c | no limit | extracted array | printed |
-| Wake-up to within 1% at code 63 (wake_up prints wake_code63_ns) | none | 38.1 ns | 47.5 ns, ss_1v08_m40c | no limit | extracted array | printed |
-| Wake-up to within 1% at code 16 (wake_up prints wake_code16_ns) | none | 56.8 ns | 60.4 ns, ss_1v08_m40c | no limit | extracted array | printed |
-| Wake-up to within 1% at code 8 (wake_up prints wake_code8_ns) | none | 70.0 ns | 71.1 ns, ss_1v08_m40c | no limit | extracted array | printed |
-| Wake-up to within 1% at code 2 (wake_up prints wake_code2_ns) | none | 67.8 ns | 69.3 ns, ff_1v32_85c | no limit | extracted array | printed |
-| Wake-up to within 1% at code 1 (wake_up prints wake_code1_ns) | none | 96.2 ns | 98.0 ns, ff_1v32_85c | no limit | extracted array | printed |
-| LO leakage in the pulse testbench against the smaller pulse peak (pulse prints leakage_dbc) | none | -32.2 dBc | -30.4 dBc, ff_1v32_85c | no limit | extracted array | printed |
-| Baseband pole with the LO switching at 5.6 GHz, taken by the model (model prints switching_pole_ghz) | none | 0.341 GHz | 0.239 GHz, ss_1v08_m40c | no limit | schematic with a DC current for the DAC | printed |
+| Polarity switch drop, LO running, 4 / 5.6 / 8 GHz (polarity_switch_drop, project row) | at most 0.1 V | 0.00875 / 0.00882 / 0.00897 V | 0.0129 V, ss_1v08_m40c, 8 GHz | 0.0871 V | extracted array | met |
+| Nominal envelope step error with the LO running, 5.6 GHz (step_error_nominal, project row) | at most 2 % | 0.0420 % | 0.0790 %, ss_1v08_m40c, 5.6 GHz | 1.92 % | extracted array | met |
+| Mixer gate swing in % of vdd, 4 / 5.6 / 8 GHz (lo_gate_swing, project row) | at least 80 % | 103 / 103 / 97.0 % | 92.9 %, ss_1v08_m40c, 8 GHz | 12.9 % | schematic | met |
+| I to Q gate phase under mismatch, 8 GHz (quadrature_phase_mismatch, project row) | at most 5 deg | 30 mismatch samples | 4.91 deg, sample 22, 8 GHz | 0.0903 deg | schematic | met |
+| Largest voltage across an LO chain or mixer device's terminals, LO running, 4 / 8 GHz (lo_device_voltage, project row) | at most 1.6 V | 1.35 / 1.34 V | 1.51 V, ff_1v32_85c, 4 GHz | 0.0865 V | schematic | met |
+| Baseband pole, mixer parked (baseband_pole, project row) | 0.3 to 0.7 GHz | 0.393 GHz | 0.327 GHz, ss_1v08_m40c | 0.0267 GHz | extracted array | met |
+| Carrier lead of Y over X in the pulse testbench (pulse prints y_lead_deg) | none | 89.9 deg | 89.0 deg, ff_1v32_85c | no limit | extracted array | printed |
+| Wake-up to within 1% at code 63 (wake_up prints wake_code63_ns) | none | 38.8 ns | 48.4 ns, ss_1v08_m40c | no limit | extracted array | printed |
+| Wake-up to within 1% at code 16 (wake_up prints wake_code16_ns) | none | 57.6 ns | 61.4 ns, ss_1v08_m40c | no limit | extracted array | printed |
+| Wake-up to within 1% at code 8 (wake_up prints wake_code8_ns) | none | 70.7 ns | 72.1 ns, ss_1v08_m40c | no limit | extracted array | printed |
+| Wake-up to within 1% at code 2 (wake_up prints wake_code2_ns) | none | 68.7 ns | 70.0 ns, ff_1v32_85c | no limit | extracted array | printed |
+| Wake-up to within 1% at code 1 (wake_up prints wake_code1_ns) | none | 97.1 ns | 98.7 ns, ff_1v32_85c | no limit | extracted array | printed |
+| LO leakage in the pulse testbench against the smaller pulse peak (pulse prints leakage_dbc) | none | -33.4 dBc | -32.0 dBc, ff_1v32_85c | no limit | extracted array | printed |
+| Baseband pole with the LO switching at 5.6 GHz, taken by the model (model prints switching_pole_ghz) | none | 0.343 GHz | 0.247 GHz, ss_1v08_m40c | no limit | schematic with a DC current for the DAC | printed |
 | Step error of the drawn array alone, 30 samples (array_step_error, envelope_dac configuration) | at most 2 % | 30 mismatch samples | 0.263 %, sample 20 | 1.74 % | extracted array | met |
 | Carrier phase error at 8 GHz under mismatch, 30 samples at tt_1v20_25c and ss_1v08_m40c (make phase-mismatch, outside CI, commit f34a411, before the amplitude DAC change) | at most 5 deg | median 2.64 deg | 8.76 deg, ss_1v08_m40c, seed 19 | -3.76 deg | extracted array | missed in 7 of 60 samples, pending |
 
-The drawn array is clean in the kit's KLayout DRC and matches its schematic in the sign-off's LVS, and `signoff run signoff/envelope_dac.toml` ends `SIGNOFF PASS`. `signoff run signoff/cruxpulse.toml` ends `SIGNOFF OPEN`, with 26 of its 27 items passed. The one failure, the sequencer's setup slack after the stock flow (-0.063 ns), is on the pending list. The four planted faults are caught: a bias start-up sense device tied to the PMOS mirror node fails bias_startup, a baseband filter capacitor drawn a decade small fails baseband_pole, an unconnected bit track in the array fails LVS, and a drain register that shifts up instead of down, so that the segments are disabled in the wrong order, fails logic_bench (5,723 failed checks in a patched copy).
+The drawn array is clean in the kit's KLayout DRC and matches its schematic in the sign-off's LVS, and `signoff run signoff/envelope_dac.toml` ends `SIGNOFF PASS`. `signoff run signoff/cruxpulse.toml` ends `SIGNOFF OPEN`, with 27 of its 28 items passed. The one failure, the sequencer's setup slack after the stock flow (-0.063 ns), is on the pending list. The four planted faults are caught: a bias start-up sense device tied to the PMOS mirror node fails bias_startup, a baseband filter capacitor drawn a decade small fails baseband_pole, an unconnected bit track in the array fails LVS, and a drain register that shifts up instead of down, so that the segments are disabled in the wrong order, fails logic_bench (5,723 failed checks in a patched copy).
 
-Wake-up is judged at codes 63, 32, 16, 8, 2 and 1, and code 1 is the slowest, 87.5 to 98.0 ns over the three corners. Below code 8 the amplitude DAC runs its reference at five times the code's current through a second diode, and each time a path wakes it forces full scale for about 15 ns after the bias comes up, so that the array's internal nodes charge. Before that repair code 1 took 297 to 565 ns, and the design notes give the causes and the attempts. The datasheet gives wake-up against the code and the settle count that covers it.
+Wake-up is judged at codes 63, 32, 16, 8, 2 and 1, and code 1 is the slowest, 88.5 to 98.7 ns over the three corners. Below code 8 the amplitude DAC runs its reference at five times the code's current through a second diode, and each time a path wakes it forces full scale for about 15 ns after the bias comes up, so that the array's internal nodes charge. Before that repair code 1 took 297 to 565 ns, and the design notes give the causes and the attempts. The datasheet gives wake-up against the code and the settle count that covers it.
+
+Every LO chain and mixer device stays within the kit's 1.6 V between any two terminals, asleep and awake with the LO running, at 1.51 V worst (ff_1v32_85c, 4 GHz). In sleep a PMOS diode holds the chains' NMOS gate bias 0.21 to 0.48 V under vdd, the input stage's NMOS-side feedback opens, and the driver's NMOS gate rests at vdd. A parked chain's input stage stands still. Before that repair the LO took the sleeping input stage's NMOS gate to 1.70 V at 1.32 V. The repair adds about 0.6 uA a chain to the sleep current, now 5.31 uA at ff_1v32_85c, and the design notes give the attempts.
 
 The amplitude DAC's transfer, printed by wake_up, is 0.516 to 0.519, 0.260 to 0.264 and 0.131 to 0.134 of the code 63 current at codes 32, 16 and 8 over the three corners (ideal 0.508, 0.254 and 0.127), and 0.0328 to 0.0337 and 0.0165 to 0.0169 at codes 2 and 1 (ideal 0.0317 and 0.0159).
 
-The model's peak output agrees with the transistors' within 0.12 dB at every corner (-29.77 against -29.80 dBm at tt_1v20_25c). Its raised cosine rejects the density 250 MHz below the LO by 56.3 to 58.4 dB. The baseband pole is 0.32 to 0.45 GHz with the mixer parked, where the plan's sizing rule holds, but 0.24 to 0.42 GHz with the LO switching at 5.6 GHz, because a switching mixer's input resistance is higher. The model takes the switching pole while lo_enable is high, and the pulse rows, which see the switching pole, hold at every corner. The LO leakage is -30.4 dBc at ff_1v32_85c, so lo_enable must be low away from pulses.
+The model's peak output agrees with the transistors' within 0.15 dB at every corner (model -29.79 dBm, transistors -29.83 dBm at tt_1v20_25c). Its raised cosine rejects the density 250 MHz below the LO by 56.3 to 58.3 dB. The baseband pole is 0.33 to 0.45 GHz with the mixer parked, where the plan's sizing rule holds, but 0.25 to 0.42 GHz with the LO switching at 5.6 GHz, because a switching mixer's input resistance is higher. The model takes the switching pole while lo_enable is high, and the pulse rows, which see the switching pole, hold at every corner. The LO leakage is -32.0 dBc at ff_1v32_85c, so lo_enable must be low away from pulses.
 
 `make sweeps` (outside CI, on commit b892b33) played the five waveform families of the cryogenic pulse modulator paper on the model at each corner, and doc/model_sweeps.md gives the results. The raised cosine rejects by 56.4 to 59.1 dB, the clipped raised cosine and the triangle by only 41 to 46 dB, and the model's peak output stays between -31.7 and -28.1 dBm from 4 to 8 GHz. No run failed.
 
@@ -79,7 +82,7 @@ The carrier phase error under mismatch at 8 GHz (`make phase-mismatch`, outside 
 
 The datasheet, doc/datasheet.md, gives the macro's pins, host interface, operating conditions and electrical characteristics with its main curves for a chip integrator.
 
-Each block's shortest testbench was also run once at corners that cross the specification's ranges (`make crossed`, outside CI, commit 3126506). Every row was met there, and doc/crossed_corners.md gives the figures. The tightest were the mixer gate swing at 81.1% of vdd (ss_1v08_85c, 8 GHz) and the peak output at -31.7 dBm (ff_1v32_85c with slow passives, 8 GHz). The slowest wake-up was 122.5 ns (ss_1v08_85c, code 1).
+Each block's shortest testbench was also run once at corners that cross the specification's ranges (`make crossed`, outside CI, commit ef98540). Every row was met there, and doc/crossed_corners.md gives the figures. The tightest were the mixer gate swing at 81.4% of vdd (ss_1v08_85c, 8 GHz) and the peak output at -31.8 dBm (ff_1v32_85c with slow passives, 8 GHz). The slowest wake-up was 123.6 ns (ss_1v08_85c, code 1). The largest voltage across an LO chain or mixer device's terminals was 1.507 V (ff_1v32_85c with slow passives), and 1.483 and 1.497 V at ss and ff at 1.32 V and -40 C.
 
 ![The raised-cosine X then Y pair on the whole circuit at typical](doc/pulse_typical.png)
 
@@ -145,7 +148,7 @@ Run the model's block runs at each corner, then play the five waveform families 
 
 The whole-circuit testbench (pulse) runs the modulator with every block as transistors and the sequencer in Icarus through ngspice's d_cosim. The wrapper takes one input vector, and its 108 output bits leave as four ports listed from bit 107 down, because ivlng passes at most 32 bits a port (rtl/README.md gives the bit tables). A host sequence writes both amplitudes and a 56-cycle settle count, wakes the macro, stores the raised cosine (weights 9 26 41 53 60 63 60 53 41 26 9) as an X waveform on I and a Y waveform on Q, starts the LO at 62 ns with lo_enable landing 11 ns before the leakage window, and triggers X and Y back to back. scripts/host_stimulus.py holds that timeline and writes both the host file and the include that sets the LO start and the leakage window in the deck, and the deck writes its LO frequency and timeline beside its record for the measurement and the plot. The segment enables reach the macro through kit inverters on vddd. The weights, amplitudes, polarities, lo_enable and power_down, which change only between pulses, come through a bridge and 3 kohm. scripts/envelope.py demodulates rf_out against the LO, subtracts the LO leakage measured before the first pulse, fits each pulse's gain and delay to an ideal 22 ns raised cosine centred on the top step, and reports the rms error in % of the fitted peak, the worse of the two pulses. It also reports the carrier lead of Y over X, the mean vdd power over both pulses, and the LO leakage in mV and in dBc against the smaller pulse peak. ngspice lowers trtol to 1 in any deck with XSPICE devices, so the testbench sets xtrtol to 14.
 
-The static testbenches (peak_output, phase_error, wake_up, step_error, step_nominal) drive the modulator core's steering gates from the testbench through 100 ohm, because the segment drivers only matter at edges, which these testbenches do not measure. peak_output also reads the unit sources' drains, which the layout names, against a replica unit's Vdsat, and the polarity switch's drop. sleep_current uses the whole macro with every logic input in its worst sleeping state, once from vddd and once from the far end of the logic supply range. Both macros start awake at code 63, drop both codes to 0 at 15 ns and sleep from 35 ns. The testbench prints the current that code 63 adds over code 0, which is the two paths' full scale and which a macro with a dead bias lacks, and the sleep current from 1 to 2 ms after power_down rises, because at ss_1v08_m40c the array's drains settle on leakage alone. array_step holds the drawn array alone with its next stage, and quadrature runs the four LO chains with their mixers under mismatch.
+The static testbenches (peak_output, phase_error, wake_up, step_error, step_nominal) drive the modulator core's steering gates from the testbench through 100 ohm, because the segment drivers only matter at edges, which these testbenches do not measure. peak_output also reads the unit sources' drains, which the layout names, against a replica unit's Vdsat, and the polarity switch's drop. sleep_current uses the whole macro with every logic input in its worst sleeping state, once from vddd and once from the far end of the logic supply range. Both macros start awake at code 63, drop both codes to 0 at 15 ns and sleep from 35 ns. The testbench prints the current that code 63 adds over code 0, which is the two paths' full scale and which a macro with a dead bias lacks, and the sleep current from 1 to 2 ms after power_down rises, because at ss_1v08_m40c the array's drains settle on leakage alone. array_step holds the drawn array alone with its next stage, and quadrature runs the four LO chains with their mixers under mismatch. device_voltage runs the four LO chains with the bias block, and both mixers with 0.5 mA of DC through the filters and polarity switches, while the LO runs and the macro goes from sleep to parked, running, sleep with lo_enable high and running again. It reads the largest voltage between any two terminals of every LO chain and mixer MOS, asleep and awake, against the kit's 1.6 V.
 
 The model bench (model) is a command bench that runs scripts/model_bench.py at each corner. It simulates the decks of benches/model through the sign-off's corner header and netlist, with the drawn array as its extraction: the path currents at codes 1, 2, 8, 16, 32 and 63 and of one unit, and each path's baseband pole with the mixer parked, from a DC sweep and an AC run; the wake-up at codes 63, 16, 8, 2 and 1, fitted as a dead time and one exponential; the four LO chains, both mixers, polarity switches and filters and the transformer with a DC current in place of each DAC at 4, 5.6 and 8 GHz, which give the mixers' gain and phase, the LO leakage and the baseband pole with the LO switching; and the transformer alone from 4 to 8 GHz. It writes model_parameters.txt into its run folder, compiles model/cruxpulse_model.sv with those parameters in Icarus, and plays the raised cosine through the sequencer as an X and as a Y pulse, each in its own record. scripts/spectrum.py takes each record's energy spectral density, after the leakage measured before the pulse is subtracted, and the bench prints the smaller rejection 250 MHz below the LO (rejection_db). The model's static full-scale peak at 5.6 GHz is compared with a run of the peak_output testbench on transistors that the bench makes itself (peak_agreement_db). The model takes the parked pole while lo_enable is low and the switching pole while it is high.
 
@@ -153,29 +156,29 @@ The logic bench (logic) is a command bench with no corner. scripts/logic_bench.p
 
 Every testbench with the LO running holds its timestep to a fixed fraction of the LO period, with trapezoidal integration, reltol 2e-3 and trtol 14 in the deck. pulse, peak_output and step_nominal take a 14th of the period, and phase_error a 17th, because its sub-degree figure is the most sensitive to the step. Unbounded steps rejected about a quarter of the timepoints. Against a run at reltol 1e-4 with 2 ps steps, phase_error reads 0.69 against 0.72 degrees at tt_1v20_25c and 8 GHz, and 1.52 against 1.26 degrees at ff_1v32_85c and 4 GHz. step_error and array_step sweep the number of enabled segments in one DC sweep for each mismatch sample. The design notes give the comparison runs.
 
-One whole run of `.ci/run` in a clean clone of commit 3126506, with an empty HOME, took 18.7 minutes on 8 cores and 85.1 CPU-minutes (user time), inside the 150 CPU-minutes that the whole of `make test` must fit in. The pulse testbench took about 13 minutes a corner, inside its 30, and the flow bench 6.3 minutes, inside its 30. The table gives the elapsed minutes of each testbench's runs in that run (from each run folder's first to its last file), summed over its runs. The runs shared the 8 cores at the sign-off's default parallelism, so these minutes are close to the CPU time, except for the flow, which runs OpenROAD on two threads. The model bench's minutes hold its block runs, its transistor peak run and the model in Icarus.
+One whole run of `.ci/run` in a clean clone of commit b1d7e4a, with an empty HOME, took 18.6 minutes on 8 cores and 90.2 CPU-minutes (user time), inside the 150 CPU-minutes that the whole of `make test` must fit in. The pulse testbench took about 12 minutes a corner, inside its 30, and the flow bench 5.8 minutes, inside its 30. The table gives the elapsed minutes of each testbench's runs in that run (from each run folder's first to its last file), summed over its runs. The runs shared the 8 cores at the sign-off's default parallelism, so these minutes are close to the CPU time, except for the flow, which runs OpenROAD on two threads. The model bench's minutes hold its block runs, its transistor peak run and the model in Icarus.
 
 | Testbench | Runs | Minutes |
 |---|---|---|
-| pulse | 3 | 38.9 |
-| phase_error | 9 | 16.1 |
-| peak_output | 9 | 9.2 |
-| flow (two threads) | 1 | 6.3 |
-| model | 3 | 5.4 |
-| model under fault_circuit_model | 3 | 5.2 |
-| step_nominal | 3 | 4.6 |
-| quadrature | 30 | 2.4 |
-| step_error | 30 | 2.2 |
-| wake_up | 3 | 2.2 |
+| pulse | 3 | 37.2 |
+| phase_error | 9 | 16.8 |
+| peak_output | 9 | 8.1 |
+| device_voltage | 6 | 6.4 |
+| model | 3 | 6.0 |
+| flow (two threads) | 1 | 5.8 |
+| model under fault_circuit_model | 3 | 5.7 |
+| step_nominal | 3 | 3.9 |
+| quadrature | 30 | 2.8 |
+| step_error | 30 | 2.0 |
+| lo_startup | 9 | 1.9 |
+| wake_up | 3 | 1.8 |
 | array_step (envelope_dac configuration) | 30 | 1.7 |
-| sleep_current | 3 | 1.7 |
-| lo_startup | 9 | 1.6 |
+| sleep_current | 3 | 1.4 |
 | bias_startup | 3 | 0.8 |
-| bias_startup under fault_circuit | 3 | 0.7 |
+| bias_startup under fault_circuit | 3 | 0.8 |
 | logic | 1 | 0.1 |
 | logic under fault_logic | 1 | 0.1 |
 | lo_stability | 3 | 0.0 |
-| lo_stability | 3 | 0.1 |
 
 `make layout` takes about 1.3 CPU-minutes, once for the build and once more in the layout fault's copy. The sequencer's tests, the Python tests (39 s), DRC, LVS and extraction take a few minutes more. `make sweeps` takes about 7 CPU-minutes for the model's block runs at the three corners and half a minute a corner for the sweeps.
 

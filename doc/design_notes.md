@@ -102,6 +102,22 @@ The remaining I-/I+ of 1.024 at ss_1v08_m40c is left by the filter, which still 
 
 **The fixture's quadrature LO held the Q pins at 0.4 V before it started.** The coupling capacitors took over 10 ns to shed that step at ss_1v08_m40c, so the quadrature testbench starts Q at zero and I a quarter period later.
 
+**At 1.32 V the LO took the input stage's NMOS gate to 1.70 V in sleep, past the kit's 1.6 V.** The bias branches opened in sleep and every node of the chain's resistor network floated to vdd, and the LO rode 0.38 V on top of the NMOS gates. Parked with the LO running, the driver's NMOS gate sat between bias_n and the output held at vdd, and the stage's swing took it to 1.64 V at ss_1v32_m40c. The device_voltage testbench shows both. The network joins the NMOS and PMOS gates through the output feedback resistors and the driver's bias resistor, so in sleep no node of it can leave vdd without drawing a current. Now a transmission gate halfway along the input stage's NMOS-side feedback resistor opens in sleep, a header cuts bias_n's feed, and a PMOS diode on a 0.15/40 sink holds bias_n 0.21 to 0.48 V under vdd. A PMOS opens the driver's NMOS bias resistor while the chain is parked or asleep, so the output, held at vdd, holds that gate at vdd through its feedback, and the stage runs only while the chain runs. The sink adds about 0.6 uA a chain to the sleep current, and a parked chain takes longer to start once lo_enable rises (8.4 ns at ss_1v08_85c and 8 GHz, against 5.2 ns). The attempts on the way were run on scratch copies at the six corners of 1.08 and 1.32 V and follow.
+
+**A bias_n trickle alone drew current through the feedback.** It met 1.6 V, but with the stage and the output held at vdd, each chain drew about 15 uA in sleep through its NMOS-side feedback resistors.
+
+**Transmission gates at the stage and output nodes cost swing.** Their capacitance loaded both nodes, and the gate swing at ss_1v08_85c and 8 GHz fell to 72 to 74 % with 2 um devices and 43 % with 8 um.
+
+**A switched shunt capacitor on the NMOS gate failed at wake.** It held the sleeping gate at 1.52 V, but at wake the gate was still near vdd when the switch opened, and it reached 1.79 V.
+
+**Dropping the NMOS-side feedback kicked the driver at wake.** The stage's fall from vdd took the driver's NMOS gate to -0.5 V (1.87 V against the output), and the duty cycle at 8 GHz moved to 45 % at ss and 54 % at ff.
+
+**Gating the driver's NMOS-side feedback by running, with the input stage running while parked, left 4 mV.** It reached 1.596 V at ss_1v32_m40c and 4 GHz, at the wake with lo_enable already high.
+
+**Transmission gates halfway along both NMOS-side feedback resistors left the driver's gate near 0.9 V while parked.** With the stage held at vdd, the stage's fall when lo_enable rose took that gate to -0.32 V while the output was still at vdd, 1.628 V at ff_1v32_85c with slow passives and 8 GHz (`make crossed` on commit bedfb96). The driver's bias resistor opens instead, so the gate rests at vdd before the fall.
+
+**The device_voltage testbench first read 2.06 V from its own start.** With the fixture's quadrature LO, the two Q phases sit at +0.4 and -0.4 V from time zero, so the operating point charged those chains' coupling capacitors 0.4 V off their level, and the sleeping gates rode that offset for several ns. The testbench's LO now ramps its amplitude up over the first nanosecond.
+
 ## Layout
 
 **Gate stubs left Metal1 notches (1,710 M1.b errors).** A 0.26 um stub under a 0.29 um via left 0.055 um notches. Every stub is now as wide as its via.
@@ -121,6 +137,8 @@ The remaining I-/I+ of 1.024 at ss_1v08_m40c is left by the filter, which still 
 **The merged extraction named the inner nets after their coordinates.** The headroom testbench could then not read the unit drains. The script labels each unit drain and segment node with the schematic's flattened name, and the extraction keeps those labels as plain net names, not ports.
 
 ## Testbenches and measurement
+
+**The sleep_current testbench found no operating point at ss_1v32_m40c.** With two macros and every LO chain self-biased on a static LO, ngspice's default 100 iterations ran out after the LO chain repair, and gmin and source stepping failed (`make crossed` on commit b1d7e4a). The deck now allows 500, and reads 3.14 uA there, the same as with the circuit before that change.
 
 **ngspice's compose merged signed values.** `compose v values $&a $&b` with b negative was read as the one expression a - b, so the phase testbench reported 4.6 degrees where the worst state was 1.3 degrees. Signed values are now combined pairwise or assigned by index.
 
