@@ -51,6 +51,7 @@ Xbias_footer bias_foot analog_awake vss vss sg13_lv_nmos w=4u l=0.13u as=1.36p a
 Xbias_p_sleep bias_p_switch analog_awake vss vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 * 4/0.13 drops under 20 mV of the feed
 Xbias_n_header feed_top analog_sleep vdd vdd sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+* 0.5/0.13 only passes the sink current
 Xsleep_switch sleep_top analog_awake vdd vdd sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 * 8/0.13 drops 0.21 V at ff_1v32_85c and 0.48 V at ss_1v32_m40c
 Xsleep_diode bias_n bias_n sleep_top vdd sg13_lv_pmos w=8u l=0.13u as=2.72p ad=2.72p ps=16.68u pd=16.68u
@@ -80,6 +81,14 @@ Xinput_fb_n stage_return input_fb_near vss rppd w=0.5u l=23u b=0
 Xinput_fb_n_far input_fb_far input_n vss rppd w=0.5u l=23u b=0
 Xinput_fb_p stage_return input_p vss rppd w=0.5u l=46u b=0
 Cwire_stage stage vss 3f
+
+* Input feedback sleep
+* The switch sits halfway along the resistor, where the LO is filtered out, so its
+* capacitance loads neither the stage node nor the NMOS gate. A 2/0.13 pair is 1 to
+* 3 kohm near vdd/2 at typical and fast, and 60 kohm at ss_1v08_m40c, where the
+* weaker feedback still leaves the gate's duty cycle within 50 to 52 %.
+Xinput_close_n input_fb_near analog_awake input_fb_far vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+Xinput_close_p input_fb_near analog_sleep input_fb_far vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * Input stage sleep
 * The footer opens the stage and the pull-up holds the stage node at vdd while the
@@ -124,14 +133,6 @@ Xdriver_bias_p bias_p driver_p vss rppd w=0.5u l=19u b=0
 Xdriver_fb_n gate_return driver_n vss rppd w=0.5u l=42u b=0
 Xdriver_fb_p gate_return driver_p vss rppd w=0.5u l=42u b=0
 Cwire_gate gate vss 10f
-
-* Feedback sleep
-* The switch sits halfway along the resistor, where the LO is filtered out, so its
-* capacitance loads neither the stage node nor the NMOS gate. A 2/0.13 pair is 1 to 3 kohm
-* near vdd/2 at typical and fast, and 60 kohm at ss_1v08_m40c, where the weaker
-* feedback still leaves the gate's duty cycle within 50 to 52 %.
-Xinput_close_n input_fb_near analog_awake input_fb_far vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-Xinput_close_p input_fb_near analog_sleep input_fb_far vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * Park
 * The footer opens the driver and the pull-up holds gate at vdd.
