@@ -82,14 +82,6 @@ Xinput_fb_n_far input_fb_far input_n vss rppd w=0.5u l=23u b=0
 Xinput_fb_p stage_return input_p vss rppd w=0.5u l=46u b=0
 Cwire_stage stage vss 3f
 
-* Input feedback sleep
-* The switch sits halfway along the resistor, where the LO is filtered out, so its
-* capacitance loads neither the stage node nor the NMOS gate. A 2/0.13 pair is 1 to
-* 3 kohm near vdd/2 at typical and fast, and 60 kohm at ss_1v08_m40c, where the
-* weaker feedback still leaves the gate's duty cycle within 50 to 52 %.
-Xinput_close_n input_fb_near analog_awake input_fb_far vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-Xinput_close_p input_fb_near analog_sleep input_fb_far vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-
 * Input stage sleep
 * The footer opens the stage and the pull-up holds the stage node at vdd while the
 * chain is asleep or parked. A parked stage holds still, so that the driver's NMOS
@@ -133,6 +125,14 @@ Xdriver_bias_p bias_p driver_p vss rppd w=0.5u l=19u b=0
 Xdriver_fb_n gate_return driver_n vss rppd w=0.5u l=42u b=0
 Xdriver_fb_p gate_return driver_p vss rppd w=0.5u l=42u b=0
 Cwire_gate gate vss 10f
+
+* Input feedback sleep
+* The switch sits halfway along the resistor, where the LO is filtered out, so its
+* capacitance loads neither the stage node nor the NMOS gate. A 2/0.13 pair is 1 to
+* 3 kohm near vdd/2 at typical and fast, and 60 kohm at ss_1v08_m40c, where the
+* weaker feedback still leaves the gate's duty cycle within 50 to 52 %.
+Xinput_close_n input_fb_near analog_awake input_fb_far vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+Xinput_close_p input_fb_near analog_sleep input_fb_far vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * Park
 * The footer opens the driver and the pull-up holds gate at vdd.

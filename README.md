@@ -60,7 +60,7 @@ The figures below come from one run of `.ci/run` in a clean clone of commit b1d7
 | LO leakage in the pulse testbench against the smaller pulse peak (pulse prints leakage_dbc) | none | -33.4 dBc | -32.0 dBc, ff_1v32_85c | no limit | extracted array | printed |
 | Baseband pole with the LO switching at 5.6 GHz, taken by the model (model prints switching_pole_ghz) | none | 0.343 GHz | 0.247 GHz, ss_1v08_m40c | no limit | schematic with a DC current for the DAC | printed |
 | Step error of the drawn array alone, 30 samples (array_step_error, envelope_dac configuration) | at most 2 % | 30 mismatch samples | 0.263 %, sample 20 | 1.74 % | extracted array | met |
-| Carrier phase error at 8 GHz under mismatch, 30 samples at tt_1v20_25c and ss_1v08_m40c (make phase-mismatch, outside CI, commit f34a411, before the amplitude DAC change) | at most 5 deg | median 2.64 deg | 8.76 deg, ss_1v08_m40c, seed 19 | -3.76 deg | extracted array | missed in 7 of 60 samples, pending |
+| Carrier phase error at 8 GHz under mismatch, 30 samples at tt_1v20_25c and ss_1v08_m40c (make phase-mismatch, outside CI, commit c487a6b) | at most 5 deg | median 2.93 deg | 7.29 deg, tt_1v20_25c, seed 6 | -2.29 deg | extracted array | missed in 4 of 60 samples, pending |
 
 The drawn array is clean in the kit's KLayout DRC and matches its schematic in the sign-off's LVS, and `signoff run signoff/envelope_dac.toml` ends `SIGNOFF PASS`. `signoff run signoff/cruxpulse.toml` ends `SIGNOFF OPEN`, with 27 of its 28 items passed. The one failure, the sequencer's setup slack after the stock flow (-0.063 ns), is on the pending list. The four planted faults are caught: a bias start-up sense device tied to the PMOS mirror node fails bias_startup, a baseband filter capacitor drawn a decade small fails baseband_pole, an unconnected bit track in the array fails LVS, and a drain register that shifts up instead of down, so that the segments are disabled in the wrong order, fails logic_bench (5,723 failed checks in a patched copy).
 
@@ -78,7 +78,7 @@ The carrier phase error missed at ss_1v08_m40c (about 9 deg) until the polarity 
 
 The sequencer registers every host input once and acts on it one edge later, so the first segment enable rises four cycles after the trigger's sampling edge and a write lands three edges after its own. A write or sleep sampled with a trigger takes priority over it, and a refused amplitude write no longer restarts the settle count (review finding G5). Its user guide (rtl/README.md) gives every rule edge by edge. The logic bench plays the sequencer with the real-number model against a cycle reference written from those rules, with directed cases for every host operation and refusal and three random host runs of 2,000 cycles with fixed seeds, and passes 13,330 checks. The reset test, the sequencer's own testbench and the co-simulation deck pass 15, 26 and 9 checks. In the kit's stock OpenROAD flow at 1 GHz, timed at the slow and fast Liberty corners with a 5% derate, the routed sequencer (1,417 flip-flops, 4,211 cells, 101,539 um2) has no routing violation and +0.065 ns of hold slack, but misses setup by 0.063 ns at the slow corner behind one AND-OR gate and its wire. The design notes record eleven attempts at closing it, and the row stays open on the pending list.
 
-The carrier phase error under mismatch at 8 GHz (`make phase-mismatch`, outside CI, on commit f34a411 before the amplitude DAC change, 30 samples at tt_1v20_25c and ss_1v08_m40c) has a median of 2.64 and 2.36 deg but misses 5 deg in 3 and 4 samples, up to 7.89 and 8.76 deg. The misses come from the spread of the I path's full scale against the Q path's, about 9% sigma, and not from the LO quadrature. doc/phase_mismatch.md gives every sample, and the row stays on the pending list for a later repair.
+The carrier phase error under mismatch at 8 GHz (`make phase-mismatch`, outside CI, on commit c487a6b, 30 samples at tt_1v20_25c and ss_1v08_m40c) has a median of 2.93 and 2.71 deg but misses 5 deg in 2 samples at each corner, up to 7.29 and 6.74 deg. The misses come from the spread of the I path's full scale against the Q path's, about 8% sigma, and not from the LO quadrature. doc/phase_mismatch.md gives every sample, and the row stays on the pending list for a later repair.
 
 The datasheet, doc/datasheet.md, gives the macro's pins, host interface, operating conditions and electrical characteristics with its main curves for a chip integrator.
 

@@ -204,14 +204,14 @@ The phase_error testbench holds eight static states (I+ and I- at 1:0, Q+ and Q-
 
 ### Carrier phase error under mismatch
 
-`make phase-mismatch` (outside CI, on commit f34a411, before the amplitude DAC gained its low range and wake kick, and not run since) ran the phase_error testbench at 8 GHz with 30 fixed-seed mismatch samples at tt_1v20_25c and ss_1v08_m40c. The page "Carrier phase error under mismatch" in doc/ gives every sample.
+`make phase-mismatch` (outside CI, on commit c487a6b) ran the phase_error testbench at 8 GHz with 30 fixed-seed mismatch samples at tt_1v20_25c and ss_1v08_m40c. The page "Carrier phase error under mismatch" in doc/ gives every sample.
 
 | Corner | Nominal | Least | Median | Largest | Samples above 5 deg |
 |---|---|---|---|---|---|
-| tt_1v20_25c | 0.69 deg | 0.98 deg | 2.64 deg | 7.89 deg | 3 of 30 |
-| ss_1v08_m40c | 0.70 deg | 1.30 deg | 2.36 deg | 8.76 deg | 4 of 30 |
+| tt_1v20_25c | 0.65 deg | 0.74 deg | 2.93 deg | 7.29 deg | 2 of 30 |
+| ss_1v08_m40c | 0.67 deg | 0.65 deg | 2.71 deg | 6.74 deg | 2 of 30 |
 
-Under mismatch the carrier phase error misses the specification's 5 deg in 3 of 30 samples at tt_1v20_25c and 4 of 30 at ss_1v08_m40c, the same seeds at both corners. The misses come from the spread of the I path's full scale against the Q path's (about 9% sigma in the testbench's gain_imbalance_pct), which turns the four states at 1:1 away from 45 degrees, not from the LO quadrature, which stays within 3.7 deg. The nominal figure is within the limit at every corner. The row stays open on the pending list, and its repair is not made yet.
+Under mismatch the carrier phase error misses the specification's 5 deg in 2 of 30 samples at each corner, seeds 6 and 19 at both. The misses come from the spread of the I path's full scale against the Q path's (about 8% sigma in the testbench's gain_imbalance_pct), which turns the four states at 1:1 away from 45 degrees, not from the LO quadrature, which stays within 4.6 deg. The nominal figure is within the limit at every corner. The row stays open on the pending list, and its repair is not made yet.
 
 ## Drawn array
 

@@ -138,6 +138,8 @@ The remaining I-/I+ of 1.024 at ss_1v08_m40c is left by the filter, which still 
 
 ## Testbenches and measurement
 
+**Moving device lines changes the mismatch samples.** Commit e2f04c8 moved the input feedback switch beside the input stage, with no other change. The fixed-seed mismatch samples are drawn device by device in netlist order, so every sample of quadrature, step_error and the phase error under mismatch would have changed with it. In one run of each order at tt_1v20_25c, the worst I to Q gate phase was 4.91 deg in the order of the CI run and 3.03 deg in the moved one. The lines are back in the order of the CI run of b1d7e4a and of `make phase-mismatch` on c487a6b.
+
 **The sleep_current testbench found no operating point at ss_1v32_m40c.** With two macros and every LO chain self-biased on a static LO, ngspice's default 100 iterations ran out after the LO chain repair, and gmin and source stepping failed (`make crossed` on commit b1d7e4a). The deck now allows 500, and reads 3.14 uA there, the same as with the circuit before that change.
 
 **ngspice's compose merged signed values.** `compose v values $&a $&b` with b negative was read as the one expression a - b, so the phase testbench reported 4.6 degrees where the worst state was 1.3 degrees. Signed values are now combined pairwise or assigned by index.
