@@ -113,8 +113,12 @@ def raised_cosine(time, centre, length=PULSE_LENGTH):
     return np.where(np.abs(phase) < 0.5, shape, 0.0)
 
 
-def find_pulses(time, amplitude, fraction=0.2):
-    """Spans of time where the amplitude is above `fraction` of its maximum."""
+def find_pulses(time, amplitude, fraction=0.2, bridge=2e-9):
+    """Spans of time where the amplitude is above `fraction` of its maximum.
+
+    Spans less than `bridge` apart are one pulse, because a staircase step that sits
+    at the threshold crosses it several times on the ripple.
+    """
     peak = np.max(amplitude)
     if not peak > 0:
         raise MeasurementError("no signal")
@@ -124,7 +128,14 @@ def find_pulses(time, amplitude, fraction=0.2):
         raise MeasurementError("record starts inside a pulse")
     if above[-1]:
         raise MeasurementError("record ends inside a pulse")
-    return [(time[edges[index] + 1], time[edges[index + 1]]) for index in range(0, len(edges), 2)]
+    spans = []
+    for index in range(0, len(edges), 2):
+        start, end = time[edges[index] + 1], time[edges[index + 1]]
+        if spans and start - spans[-1][1] < bridge:
+            spans[-1] = (spans[-1][0], end)
+        else:
+            spans.append((start, end))
+    return spans
 
 
 def fit_pulse(time, amplitude, start, end, margin=2e-9, ideal=None):

@@ -210,3 +210,26 @@ def test_plot_reads_the_timeline(tmp_path, capsys):
     write_timeline(tmp_path)
     assert plot_pulse.main([str(path), str(output), "--title", "test burst"]) == 0
     assert output.stat().st_size > 1000
+
+
+def test_pulse_edge_dithering_at_the_threshold_is_one_pulse():
+    print("envelope: a step at the threshold that crosses it three times on one edge")
+    time = np.arange(0.0, 100e-9, 10e-12)
+    amplitude = np.zeros_like(time)
+    amplitude[(time > 20e-9) & (time < 40e-9)] = 1.0
+    amplitude[(time > 50e-9) & (time < 70e-9)] = 1.0
+    dither = (time > 50e-9) & (time < 50.1e-9)
+    amplitude[dither] = np.where(np.arange(np.count_nonzero(dither)) % 4 < 2, 0.19, 0.21)
+    pulses = envelope.find_pulses(time, amplitude)
+    assert len(pulses) == 2
+    assert pulses[0][0] == pytest.approx(20e-9, abs=20e-12)
+    assert pulses[1][0] == pytest.approx(50e-9, abs=50e-12)
+    assert pulses[1][1] == pytest.approx(70e-9, abs=20e-12)
+
+
+def test_pulses_apart_by_more_than_the_bridge_stay_two():
+    time = np.arange(0.0, 100e-9, 10e-12)
+    amplitude = np.zeros_like(time)
+    amplitude[(time > 20e-9) & (time < 40e-9)] = 1.0
+    amplitude[(time > 43e-9) & (time < 60e-9)] = 0.5
+    assert len(envelope.find_pulses(time, amplitude)) == 2

@@ -138,6 +138,8 @@ The remaining I-/I+ of 1.024 at ss_1v08_m40c is left by the filter, which still 
 
 ## Testbenches and measurement
 
+**The envelope script counted three pulses at ss_1v08_m40c.** In the CI run of commit a1c880f, whose circuit equals that of b1d7e4a, the Y pulse's second step sat at the 20 % threshold and crossed it three times within 40 ps, so the post of the pulse testbench failed. The records of the two runs differ in the eighth digit, because the array's extraction lists its capacitors in another order. Spans less than 2 ns apart are now one pulse, and the record of that run reads 1.83 % with it.
+
 **Moving device lines changes the mismatch samples.** Commit e2f04c8 moved the input feedback switch beside the input stage, with no other change. The fixed-seed mismatch samples are drawn device by device in netlist order, so every sample of quadrature, step_error and the phase error under mismatch would have changed with it. In one run of each order at tt_1v20_25c, the worst I to Q gate phase was 4.91 deg in the order of the CI run and 3.03 deg in the moved one. The lines are back in the order of the CI run of b1d7e4a and of `make phase-mismatch` on c487a6b.
 
 **The sleep_current testbench found no operating point at ss_1v32_m40c.** With two macros and every LO chain self-biased on a static LO, ngspice's default 100 iterations ran out after the LO chain repair, and gmin and source stepping failed (`make crossed` on commit b1d7e4a). The deck now allows 500, and reads 3.14 uA there, the same as with the circuit before that change.
