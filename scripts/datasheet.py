@@ -61,7 +61,7 @@ TITLES = {
     "lo_gate_swing": "Mixer gate swing in % of vdd",
     "mixer_gate_parked": "Parked mixer gate in % of vdd, LO static and lo_enable low",
     "bias_startup": "Bias start-up from a supply ramp and from power-down release",
-    "lo_startup": "LO chain start-up from power-down release",
+    "lo_startup": "LO chain start-up from analog_awake",
     "lo_stability": "LO feedback stage phase margin, input / driver loop",
     "lo_device_voltage": "Largest voltage across an LO chain or mixer device's terminals, LO running",
     "sideband_density": "Output spectral density 250 MHz below the LO for the 22 ns raised cosine, under the peak",

@@ -34,7 +34,7 @@ The figures below come from one run of `.ci/run` in a clean clone of commit b1d7
 | Whole circuit at typical, shape error of the raised-cosine X then Y pair (pulse_typical) | at most 5 % | 2.27 % | 2.27 %, tt_1v20_25c only | 2.73 % | extracted array | met |
 | Whole circuit at every corner, shape error of the X then Y pair (pulse_corners) | at most 5 % | 2.27 % | 2.60 %, ff_1v32_85c | 2.40 % | extracted array | met |
 | Bias start-up from a supply ramp and from power-down release (bias_startup) | at most 200 ns | 107 ns | 111 ns, ff_1v32_85c | 89.1 ns | schematic | met |
-| LO chain start-up from power-down release, 4 / 8 GHz (lo_startup) | at most 200 ns | 3.58 / 6.31 ns | 8.44 ns, ss_1v08_m40c, 8 GHz | 192 ns | schematic | met |
+| LO chain start-up from analog_awake, 4 / 8 GHz (lo_startup) | at most 200 ns | 3.58 / 6.31 ns | 8.44 ns, ss_1v08_m40c, 8 GHz | 192 ns | schematic | met |
 | LO feedback stage phase margin, input / driver loop (lo_stability) | at least 60 deg | 83.8 / 118 deg | 83.5 deg, ff_1v32_85c | 23.5 deg | schematic | met |
 | Sequencer self-checking bench, failed checks (logic_bench) | at most 0 count | 0 count | 0 count, tt_1v20_25c only | 0 count | logic, command bench logic | met |
 | Sequencer reset test, unknown outputs (logic_reset) | at most 0 count | 0 count | 0 count, tt_1v20_25c only | 0 count | logic, command bench logic | met |

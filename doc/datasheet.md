@@ -123,7 +123,7 @@ The table is written by `python3 -m scripts.datasheet` from the whole run of the
 | Whole circuit at typical, shape error of the raised-cosine X then Y pair (pulse_typical) | at most 5 % | 2.27 % | 2.27 %, tt_1v20_25c only | 2.73 % | extracted array | met |
 | Whole circuit at every corner, shape error of the X then Y pair (pulse_corners) | at most 5 % | 2.27 % | 2.60 %, ff_1v32_85c | 2.40 % | extracted array | met |
 | Bias start-up from a supply ramp and from power-down release (bias_startup) | at most 200 ns | 107 ns | 111 ns, ff_1v32_85c | 89.1 ns | schematic | met |
-| LO chain start-up from power-down release, 4 / 8 GHz (lo_startup) | at most 200 ns | 3.58 / 6.31 ns | 8.44 ns, ss_1v08_m40c, 8 GHz | 192 ns | schematic | met |
+| LO chain start-up from analog_awake, 4 / 8 GHz (lo_startup) | at most 200 ns | 3.58 / 6.31 ns | 8.44 ns, ss_1v08_m40c, 8 GHz | 192 ns | schematic | met |
 | LO feedback stage phase margin, input / driver loop (lo_stability) | at least 60 deg | 83.8 / 118 deg | 83.5 deg, ff_1v32_85c | 23.5 deg | schematic | met |
 | Sequencer self-checking bench, failed checks (logic_bench) | at most 0 count | 0 count | 0 count, tt_1v20_25c only | 0 count | logic, command bench logic | met |
 | Sequencer reset test, unknown outputs (logic_reset) | at most 0 count | 0 count | 0 count, tt_1v20_25c only | 0 count | logic, command bench logic | met |
@@ -190,7 +190,7 @@ The plot takes the path currents at codes 8, 16, 32 and 63 from the model bench'
 
 With lo_enable high the LO reaches rf_out through the mixers. The pulse testbench measures this leakage before the first pulse, and its printed row gives it in dBc against the smaller pulse peak. At about 30 dB under a full-scale pulse it would drive the qubit between pulses. This macro has no leakage nulling, so the host must keep lo_enable low away from pulses, which parks every mixer switch on and keeps the LO off the mixer gates. The leakage with lo_enable low was not measured.
 
-Parking costs an LO start before each pulse or each train of back-to-back pulses. The lo_startup row gives the LO chain's start-up from power-down release until the mixer gate's duty cycle is within 45 to 55 %, which is under 10 ns at every corner. Write lo_enable high at least 9 cycles before the trigger, so that it lands 10 ns before the first segment enable. The pulse testbench writes it 16 cycles ahead, and that is the only lead that was simulated on the whole circuit. The start of a parked chain from lo_enable alone, with the macro awake, is not a row of its own. A parked chain's input stage stands still, and scratch runs of the device_voltage testbench's sequence on commit b1d7e4a, outside CI, timed its start from lo_enable at 1.6 to 8.4 ns, longest at ss_1v08_85c and 8 GHz. Write lo_enable low after busy falls on the last pulse.
+Parking costs an LO start before each pulse or each train of back-to-back pulses. The lo_startup row times the LO chain's start from the rise of analog_awake inside the macro, until the mixer gate's duty cycle is within 45 to 55 %, and this is under 10 ns at every corner. Its testbench drives analog_sleep and analog_awake directly and leaves out the bias block's power_down receiver. Scratch runs of the device_voltage testbench's sequence on commit b1d7e4a, outside CI, timed the start from the power_down pin with lo_enable already high, counting from the input of the kit buffer that drives the pin: analog_awake rises 2.0 to 4.6 ns later, and the start takes up to 11.8 ns at ss_1v08_m40c and 13.6 ns at ss_1v08_85c, both at 8 GHz. Write lo_enable high at least 9 cycles before the trigger, so that it lands 10 ns before the first segment enable. The pulse testbench writes it 16 cycles ahead, and that is the only lead that was simulated on the whole circuit. The start of a parked chain from lo_enable alone, with the macro awake, is not a row of its own. A parked chain's input stage stands still, and the same scratch runs timed its start from lo_enable at 1.6 to 8.4 ns, longest at ss_1v08_85c and 8 GHz. Write lo_enable low after busy falls on the last pulse.
 
 ### Sideband spectrum
 
@@ -224,7 +224,7 @@ The I-path envelope_dac (11 sub-DACs of 63 common-centroid units, their steering
 - Noise. No noise analysis was run, and ngspice's devices are silent in transient, so the output noise floor and the LO chain's added phase noise are unknown.
 - The logic supply's power. Every power and current figure is of vdd alone.
 - Wake-up at codes other than 63, 32, 16, 8, 2 and 1, and settling after an amplitude write while awake.
-- LO leakage with lo_enable low. The time that a parked LO chain takes to start once lo_enable rises while the macro is awake was timed only in the scratch runs above. The pulse testbench plays that start once, with lo_enable written 16 cycles ahead of the trigger, but does not time it.
+- LO leakage with lo_enable low. The time that a parked LO chain takes to start once lo_enable rises while the macro is awake, and the LO chain's start from the power_down pin, were timed only in the scratch runs above. The pulse testbench plays the start from lo_enable once, with lo_enable written 16 cycles ahead of the trigger, but does not time it.
 - The sequencer's timing on the logic supply's own corners, its power, and its layout beside the macro. The stock flow times it alone at the kit's slow and fast Liberty corners.
 - LO drive other than 0.4 V open-circuit amplitude from 50 ohm, and LO phases with amplitude or phase error at the pins.
 - Mismatch on the peak output and the pulse shape, and on the carrier phase at 4 and 5.6 GHz and at ff_1v32_85c. Mismatch was simulated for the step error and the I to Q gate phase in CI, and for the carrier phase at 8 GHz at two corners outside CI.
