@@ -178,7 +178,7 @@ The wake_up testbench releases power_down with lo_enable low and every segment e
 
 Below code 8 the amplitude DAC runs its reference at five times the code's current through a second diode, so that the reference line settles on the larger current. Each time a path wakes or leaves code 0, every bit of its DAC is forced on for about 15 ns after the bias comes up, so the array's internal nodes charge at full scale, and the reference line then settles back onto its code. Until about 30 ns after power_down falls (28 to 40 ns from ff_1v32_85c to ss_1v08_m40c) each path therefore draws up to its full-scale current. That current flows to vss, because every segment stays disabled until a pulse, and the sequencer accepts a trigger only once ready has risen.
 
-Set the settle count so that 8N cycles cover the worst wake-up at the lowest code of the sequence, because ready then rises only once the output has settled. From the CI run of commit b1d7e4a, N of 7 (56 ns) covers code 63, N of 8 (64 ns) covers code 16, and N of 10 (80 ns) covers codes 8 and 2. N of 13 (104 ns) covers code 1 with 5 ns to spare. The default of 20 (160 ns) covers every measured code. Codes 3 to 7 run in the low range like codes 1 and 2 and codes 9 to 62 in the upper range like codes 8 to 63, and they are expected to fall between their measured neighbours, but they were not measured. The settling after an amplitude write while the macro is awake was not measured either, although the same settle count applies to it.
+Set the settle count so that 8N cycles cover the worst wake-up at the lowest code of the sequence, because ready then rises only once the output has settled. From the CI run of commit b1d7e4a, N of 7 (56 ns) covers code 63, N of 8 (64 ns) covers code 16, and N of 10 (80 ns) covers codes 8 and 2. N of 13 (104 ns) covers code 1 with 5 ns to spare. These counts hold at the three CI corners. In `make crossed` on commit ef98540 code 1 took up to 123.6 ns (ss_1v08_85c), so over the whole operating range take N of 16 or more for code 1, or keep the default of 20. The crossed-corner results give only each corner's slowest code, so the counts for the other codes were not checked there. The default of 20 (160 ns) covers every measured code. Codes 3 to 7 run in the low range like codes 1 and 2 and codes 9 to 62 in the upper range like codes 8 to 63, and they are expected to fall between their measured neighbours, but they were not measured. The settling after an amplitude write while the macro is awake was not measured either, although the same settle count applies to it.
 
 ### Amplitude DAC transfer
 
