@@ -156,29 +156,29 @@ The logic bench (logic) is a command bench with no corner. scripts/logic_bench.p
 
 Every testbench with the LO running holds its timestep to a fixed fraction of the LO period, with trapezoidal integration, reltol 2e-3 and trtol 14 in the deck. pulse, peak_output and step_nominal take a 14th of the period, and phase_error a 17th, because its sub-degree figure is the most sensitive to the step. Unbounded steps rejected about a quarter of the timepoints. Against a run at reltol 1e-4 with 2 ps steps, phase_error reads 0.69 against 0.72 degrees at tt_1v20_25c and 8 GHz, and 1.52 against 1.26 degrees at ff_1v32_85c and 4 GHz. step_error and array_step sweep the number of enabled segments in one DC sweep for each mismatch sample. The design notes give the comparison runs.
 
-One whole run of `.ci/run` in a clean clone of commit b1d7e4a, with an empty HOME, took 18.6 minutes on 8 cores and 90.2 CPU-minutes (user time), inside the 150 CPU-minutes that the whole of `make test` must fit in. The pulse testbench took about 12 minutes a corner, inside its 30, and the flow bench 5.8 minutes, inside its 30. The table gives the elapsed minutes of each testbench's runs in that run (from each run folder's first to its last file), summed over its runs. The runs shared the 8 cores at the sign-off's default parallelism, so these minutes are close to the CPU time, except for the flow, which runs OpenROAD on two threads. The model bench's minutes hold its block runs, its transistor peak run and the model in Icarus.
+One whole run of `.ci/run` in a clean clone of commit 1b8c049, with an empty HOME, took 26.0 minutes on 8 cores and 119 CPU-minutes (user time), inside the 150 CPU-minutes that the whole of `make test` must fit in. The pulse testbench took 15 to 16 minutes a corner, inside its 30, and the flow bench 8.8 minutes, inside its 30. The circuits and testbenches are those of commit b1d7e4a, whose whole run on an earlier machine took 18.6 minutes and 90.2 CPU-minutes, so this machine is about a third slower. The table gives the elapsed minutes of each testbench's runs in the run of 1b8c049 (from each run folder's first to its last file), summed over its runs. The runs shared the 8 cores at the sign-off's default parallelism, so these minutes are close to the CPU time, except for the flow, which runs OpenROAD on two threads. The model bench's minutes hold its block runs, its transistor peak run and the model in Icarus.
 
 | Testbench | Runs | Minutes |
 |---|---|---|
-| pulse | 3 | 37.2 |
-| phase_error | 9 | 16.8 |
-| peak_output | 9 | 8.1 |
-| device_voltage | 6 | 6.4 |
-| model | 3 | 6.0 |
-| flow (two threads) | 1 | 5.8 |
-| model under fault_circuit_model | 3 | 5.7 |
-| step_nominal | 3 | 3.9 |
-| quadrature | 30 | 2.8 |
-| step_error | 30 | 2.0 |
-| lo_startup | 9 | 1.9 |
-| wake_up | 3 | 1.8 |
-| array_step (envelope_dac configuration) | 30 | 1.7 |
-| sleep_current | 3 | 1.4 |
-| bias_startup | 3 | 0.8 |
-| bias_startup under fault_circuit | 3 | 0.8 |
-| logic | 1 | 0.1 |
-| logic under fault_logic | 1 | 0.1 |
+| pulse | 3 | 47.0 |
+| phase_error | 9 | 19.2 |
+| peak_output | 9 | 9.8 |
+| device_voltage | 6 | 9.1 |
+| flow (two threads) | 1 | 8.8 |
+| model under fault_circuit_model | 3 | 8.4 |
+| model | 3 | 6.9 |
+| step_nominal | 3 | 6.6 |
+| quadrature | 30 | 3.6 |
+| array_step (envelope_dac configuration) | 30 | 2.4 |
+| lo_startup | 9 | 2.4 |
+| step_error | 30 | 2.4 |
+| wake_up | 3 | 2.2 |
+| sleep_current | 3 | 1.5 |
+| bias_startup under fault_circuit | 3 | 1.3 |
+| bias_startup | 3 | 1.1 |
+| logic | 1 | 0.2 |
+| logic under fault_logic | 1 | 0.2 |
 | lo_stability | 3 | 0.0 |
 
-`make layout` takes about 1.3 CPU-minutes, once for the build and once more in the layout fault's copy. The sequencer's tests, the Python tests (39 s), DRC, LVS and extraction take a few minutes more. `make sweeps` takes about 7 CPU-minutes for the model's block runs at the three corners and half a minute a corner for the sweeps.
+`make layout` takes about 1.3 CPU-minutes, once for the build and once more in the layout fault's copy. The sequencer's tests, the Python tests (54 s in the run of 1b8c049), DRC, LVS and extraction take a few minutes more. `make sweeps` takes about 7 CPU-minutes for the model's block runs at the three corners and half a minute a corner for the sweeps.
 
